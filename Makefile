@@ -17,12 +17,12 @@ build/rtl/katsar_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s katsar_cosim -o $@ $(RTL)
 
-# bench-side loops for d_cosim
-benches: build/bench/cal_loop.vvp build/bench/dc_loop.vvp
+# controller with each bench loop, one Icarus simulation a deck
+benches: build/bench/cal_cosim.vvp build/bench/dc_cosim.vvp
 
-build/bench/%.vvp: benches/%.sv
+build/bench/%_cosim.vvp: benches/%_cosim.sv benches/%_loop.sv $(RTL)
 	@mkdir -p $(@D)
-	$(IVERILOG) -o $@ $<
+	$(IVERILOG) -s $*_cosim -o $@ $^
 
 clean:
 	rm -rf build

@@ -2,23 +2,23 @@
 `timescale 1ns/1ps
 module cal_loop (
     input  logic [4:0]  sense,   // {clk_conv, cal_done, cal_sat, check_valid, check_sign}
-    output logic [21:0] drive    // {rst_n, check, cm[1:0], vd[17:0]}
+    output logic [22:0] drive    // {finished, rst_n, check, cm[1:0], vd[17:0]}
 );
     localparam int VdZero = 131072;      // offset-binary zero of the bench DAC
     localparam real StepMv = 0.01;       // bench DAC step
 
     logic clk, cal_done, cal_sat, check_valid, check_sign;
     logic rst_n, check;
+    logic finished = 1'b0;
     logic [1:0] cm;
     logic [17:0] vd;
 
     assign {clk, cal_done, cal_sat, check_valid, check_sign} = sense;
-    assign drive = {rst_n, check, cm, vd};
+    assign drive = {finished, rst_n, check, cm, vd};
 
     real raw_mv, residual_mv, residual_250_mv, residual_500_mv;
     integer done_clocks;
     logic raw_printed = 1'b0;
-    logic finished = 1'b0;
 
     function automatic logic [17:0] vd_code(input real mv);
         vd_code = 18'(VdZero + $rtoi(mv / StepMv + (mv >= 0 ? 0.5 : -0.5)));

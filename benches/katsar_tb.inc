@@ -1,5 +1,6 @@
 * katsar converter with its controller, for the whole-converter benches
-* The including deck gives the loop's digital nodes b_rst_n, b_check, b_cm1, b_cm0, b_vd17 .. b_vd0.
+* The including deck places the controller with its bench loop in d_cosim: its inputs are the
+* d_ nodes of logic_in, and its outputs the d_ nodes below and the loop's b_ nodes.
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -34,20 +35,9 @@ bsn vinn_src 0 v = v(vcm_in) - 0.5*v(vd)
 rsp vinp_src vinp 1k
 rsn vinn_src vinn 1k
 
-* controller in d_cosim
+* controller inputs
 abin [dec clk_conv clk_sample rst_n check] [d_dec d_clk_conv d_clk_sample d_rst_n d_check] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-actl [d_dec d_check d_rst_n d_clk_sample d_clk_conv]
-+ [d_sample_en d_track d_comp_en
-+ d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
-+ d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
-+ d_cp6 d_cp5 d_cp4 d_cp3 d_cp2 d_cp1 d_cp0 d_cn6 d_cn5 d_cn4 d_cn3 d_cn2 d_cn1 d_cn0
-+ d_fp2 d_fp1 d_fp0 d_fn2 d_fn1 d_fn0
-+ d_tc7 d_tc6 d_tc5 d_tc4 d_tc3 d_tc2 d_tc1 d_tc0
-+ d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0
-+ d_valid d_cal_done d_cal_sat d_check_sign d_check_valid] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/katsar_cosim.vvp"] delay=100p
-
 * controller outputs that reach the analog blocks
 about [d_sample_en d_track d_comp_en
 + d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
@@ -59,6 +49,7 @@ about [d_sample_en d_track d_comp_en
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
 
 * converter
+.include ../spice/katsar.spice
 xadc vinp vinn vref vdd vss clk_sample clk_conv sample_en track comp_en
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn6 cn5 cn4 cn3 cn2 cn1 cn0 fp2 fp1 fp0 fn2 fn1 fn0 dec katsar

@@ -15,13 +15,13 @@ module loops_tb;
 
     // cal_loop against a comparator model that votes every 7 periods
     logic cal_done = 1'b0, cal_sat = 1'b0, check_valid = 1'b0, check_sign = 1'b0;
-    logic [21:0] cal_drive;
+    logic [22:0] cal_drive;
     cal_loop cal (.sense({clk, cal_done, cal_sat, check_valid, check_sign}), .drive(cal_drive));
 
-    logic rst_n_c, check_c;
+    logic cal_finished, rst_n_c, check_c;
     logic [1:0] cm_c;
     logic [17:0] vd_c;
-    assign {rst_n_c, check_c, cm_c, vd_c} = cal_drive;
+    assign {cal_finished, rst_n_c, check_c, cm_c, vd_c} = cal_drive;
 
     function automatic real vd_mv(input logic [17:0] code);
         vd_mv = (int'(code) - 131072) * 0.01;
@@ -63,7 +63,7 @@ module loops_tb;
     // dc_loop against a converter model with planted code errors
     logic dc_done = 1'b0, valid = 1'b0;
     logic [9:0] data = '0;
-    logic [22:0] dc_drive;
+    logic [23:0] dc_drive;
     dc_loop dc (.sense({clk, dc_done, 1'b0, valid, data}), .drive(dc_drive));
     wire [17:0] vd_d = dc_drive[17:0];
     wire rst_n_d = dc_drive[22];

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation against the
+specification and the locked limits. The table keeps each fault that was found, its fix and the test
+or run that covers it. A second reading of the plan later added the case S1. "Open" marks what is
+not built or not met yet; every such item also stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 28 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The trim budgets could not all hold at once. With the fine code swept only from zero, a
+       +0.1 mV offset at ss 0 °C ends with cal_sat, and at ff 70 °C a +17.4 mV offset ends 1.5 mV
+       off. Equal binary coarse weights give a first step of 10 to 12 mV, because a width trim is
+       compressive.
+     - The fine code is held at its end in the search direction during the coarse search and then
+       sweeps all 14 steps across the last coarse step. The coarse magnitude drives a thermometer
+       of 7 devices per side, sized for equal steps.
+     - Logic bench: +0.1 mV, each coarse boundary ±0.1 mV, ±40 mV and the mid-point of every pair
+       of adjacent levels, on a nominal and a compressive trim table. Trim bench: the coarse step
+       against the 14-step fine span, and the overlap row of S1, at every corner. Open: the agree
+       bench (plants at 2c + f/2 and 3.5c) is not built yet.
+   * - R2
+     - serious
+     - A unit of about 8 fF meets a top-plate parasitic of 1.5 to 3 units, which shrinks full scale
+       by (p − 1)/512, so the code-8 and code-1015 inputs move 1.5 LSB.
+     - Unit of about 20 fF, with a dummy of one unit less the estimated parasitic; the DAC bench
+       prints the parasitic at every corner.
+     - dc bench (codes 8 and 1015); project row dac_parasitic on the DAC bench. Open: the estimate
+       in the parasitic note is 1.6 units, so no dummy can be placed and the row is unmet.
+   * - R3
+     - serious
+     - A model error of 0.1 mV near a fine level ends model and transistors one code apart, 0.9 mV
+       against the 0.6 mV limit; mismatch draws differ between decks.
+     - The agree bench plants each offset midway between two fine levels of that corner's trim
+       table; f ≤ 0.8 mV; agreement is held at the corners without mismatch.
+     - Open: the agree bench and the model are not built yet.
+   * - R4
+     - serious
+     - A width trim scales with Id/gm, and a switch in the tail degenerates it differently at each
+       common mode, so a trim set at 0 V leaves 3 to 6 mV at vcm.
+     - Input pair and trim in weak inversion from 0 V to vcm; each trim enable switch on the drain
+       side. Step tables at 0, 250 and 500 mV.
+     - Trim bench step tables at three common modes; cal bench rows trimmed_offset_250mv and
+       trimmed_offset_vcm; dc bench inputs 1.5 LSB from each major transition.
+   * - R5
+     - moderate
+     - The offset before trim could not be measured, because the search started at reset release,
+       and a plain deck cannot bisect.
+     - check high at reset release holds code zero and runs check votes; every vote is 7 periods
+       with a check_valid strobe; the cal bench bisects in one transient with a SystemVerilog loop
+       in d_cosim.
+     - cal bench at every corner and over the mismatch run; logic bench case with check held from
+       reset.
+   * - R6
+     - moderate
+     - cal_done can land at any phase of clk_sample; a conversion then starts on an input tracked
+       for 300 ns and reads about 25 LSB low.
+     - After calibration or a check, falling edges of clk_sample are ignored until the input has
+       been tracked for two full periods, and valid stays low until then.
+     - Logic bench: hand-over after cal_done and after check at all 16 phases of clk_sample; dc
+       bench first conversion.
+   * - R7
+     - serious
+     - At the plan's budgets a whole run took 265 CPU minutes, over the CI limit on 2 cores.
+     - One transient for each bench's cases, and per-bench budgets: comp 1, trim 3, agree 2,
+       model 2, cal 6, power 8, dc 10 minutes.
+     - Timed runs of each bench at tt, kept in the datasheet. Open: cal runs over its budget.
+   * - R8
+     - moderate
+     - Eight mismatch draws at σ 8 mV rarely pass 21 mV, so the higher coarse codes never run on
+       transistors.
+     - The agree bench plants offsets at the worst points of each corner's trim table and beyond
+       the range.
+     - Open: the agree bench is not built yet. The trim bench measures every coarse code at
+       every corner.
+   * - S1
+     - serious
+     - Fine devices beside coarse devices that are already on add width to a wider side, so their
+       step shrinks at high coarse codes (4.2 mV of span at coarse 0 becomes 1.6 mV at coarse 5 in
+       the case worked by hand). The next coarse code's lowest fine level can then lie above this
+       code's highest, and an offset in that gap raises cal_sat inside the ±40 mV range, although
+       every budget of the plan holds.
+     - The rule c ≤ 14 f / 1.2 is replaced by a gated row from the trim table: at every corner and
+       coarse code, the next code's lowest fine level lies at least one fine step below this code's
+       highest. The fine devices are sized to meet it.
+     - Trim bench row trim_overlap at every corner; the logic bench's compressive table.
