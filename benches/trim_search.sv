@@ -2,30 +2,30 @@
 `timescale 1ns/1ps
 
 module trim_search (
-    input  logic [0:0]  sense,
-    output logic [23:0] control,
+    input  logic [1:0]  sense,
+    output logic [22:0] control,
     output logic [15:0] level
 );
 
-    // Icarus under d_cosim stalls on an output port wider than 32 bits, so the
-    // bench DAC code has its own port.
     logic        done;
-    logic        clk;
     logic [1:0]  cm_select;
     logic [6:0]  cp, cn;
     logic [2:0]  fp, fn;
     logic [15:0] dac;
 
-    assign control = {done, clk, cm_select, cp, cn, fp, fn};
+    // Icarus under d_cosim stalls on an output port wider than 32 bits, so the
+    // bench DAC code has its own port.
+    assign control = {done, cm_select, cp, cn, fp, fn};
     assign level = dac;
 
-    real lsb_mv = 0.004;
-    real resolution_mv = 0.04;
-    real eval_ns = 40.0;
-    real reset_ns = 20.0;
-    integer quick = 0;
+    // sense[1] is the comparator clock, sense[0] is outp
+    wire tick = sense[1];
+    wire decision = sense[0];
 
-    // trip points in mV, indexed [cm][coarse + 7][fine + 7]
+    real lsb_mv = 0.004;
+    real resolution_mv = 0.05;
+
+    // trip points in mV, indexed [common mode][coarse + 7][fine + 7]
     real trip [0:2][0:14][0:14];
     bit  known [0:2][0:14][0:14];
     integer decisions = 0;
@@ -33,6 +33,7 @@ module trim_search (
     integer cm_now = 0;
     real cm_delta = 0.0;
 
+    // Set sign-magnitude codes: thermometer coarse, binary fine.
     task automatic set_code(input integer coarse, input integer fine);
         cp = 7'd0;
         cn = 7'd0;
@@ -40,22 +41,20 @@ module trim_search (
             if (coarse > i) cp[i] = 1'b1;
             if (-coarse > i) cn[i] = 1'b1;
         end
-        fp = (fine > 0) ? fine[2:0] : 3'd0;
-        fn = (fine < 0) ? (-fine) : 3'd0;
+        fp = (fine > 0) ? fine : 0;
+        fn = (fine < 0) ? -fine : 0;
     endtask
 
-    // Apply one differential input during reset, then clock one decision.
+    // Apply the input just after a falling clock edge, so that it settles
+    // while the comparator resets, and read the decision at the next one.
     task automatic decide(input real vdiff_mv, output bit result);
         integer code;
-        code = $rtoi(vdiff_mv / lsb_mv + 32768.5) ;
+        code = $rtoi(vdiff_mv / lsb_mv + 32768.5);
         if (code < 0) code = 0;
         if (code > 65535) code = 65535;
         dac = code[15:0];
-        #(reset_ns);
-        clk = 1'b1;
-        #(eval_ns);
-        result = sense[0];
-        clk = 1'b0;
+        @(negedge tick);
+        result = decision;
         decisions++;
     endtask
 
@@ -66,10 +65,10 @@ module trim_search (
         integer count;
         ok = 1'b1;
         step = resolution_mv;
+        count = 0;
         decide(predicted, above);
         if (above) begin
             high = predicted;
-            count = 0;
             probe = predicted - step;
             decide(probe, above);
             while (above && count < 12) begin
@@ -83,7 +82,6 @@ module trim_search (
             low = probe;
         end else begin
             low = predicted;
-            count = 0;
             probe = predicted + step;
             decide(probe, above);
             while (!above && count < 12) begin
@@ -107,10 +105,9 @@ module trim_search (
 
     // Measure one code at the present common mode and log it.
     task automatic measure(input integer coarse, input integer fine, input real predicted);
-        real found;
+        real found, guess;
         bit ok;
         integer start_count;
-        real guess;
         if (failures > 0) return;
         guess = predicted;
         if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7])
@@ -120,10 +117,12 @@ module trim_search (
         search(guess, found, ok);
         if (!ok) begin
             failures++;
-            $display("error: no trip point found at cm %0d mV coarse %0d fine %0d", 250 * cm_now, coarse, fine);
+            $display("error: no trip point found at cm %0d mV coarse %0d fine %0d",
+                     250 * cm_now, coarse, fine);
+            return;
         end
         trip[cm_now][coarse + 7][fine + 7] = found;
-        known[cm_now][coarse + 7][fine + 7] = ok;
+        known[cm_now][coarse + 7][fine + 7] = 1'b1;
         if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7])
             cm_delta = found - trip[cm_now - 1][coarse + 7][fine + 7];
         $display("table cm %0d mV coarse %0d fine %0d trip %.4f mV after %0d decisions",
@@ -134,68 +133,59 @@ module trim_search (
         return trip[cm_now][coarse + 7][fine + 7];
     endfunction
 
-    // Extrapolate along a sweep from the two codes measured last.
-    function automatic real extrapolate(input real last, input real before_last);
-        return 2.0 * last - before_last;
-    endfunction
-
+    // Sweep the fine code from zero, or between known ends.
     task automatic sweep_fine(input integer coarse, input integer direction, input bit ends_known);
-        integer m, top;
         real pred;
+        int top;
         top = ends_known ? 6 : 7;
-        for (m = 1; m <= top; m++) begin
+        for (int m = 1; m <= top; m++) begin
             if (ends_known)
                 pred = t(coarse, direction * (m - 1))
                      + (t(coarse, direction * 7) - t(coarse, direction * (m - 1))) / (8 - m);
             else if (m == 1)
-                pred = t(coarse, 0) + direction * 0.6;
+                pred = t(coarse, 0) + direction * 0.8;
             else
-                pred = extrapolate(t(coarse, direction * (m - 1)), t(coarse, direction * (m - 2)));
+                pred = 2.0 * t(coarse, direction * (m - 1)) - t(coarse, direction * (m - 2));
             measure(coarse, direction * m, pred);
         end
     endtask
 
+    // Sweep the coarse code at one fine code.
     task automatic sweep_coarse(input integer fine, input integer direction);
-        integer k;
         real pred;
-        for (k = 1; k <= 7; k++) begin
-            if (fine == 0) begin
-                if (k == 1)
-                    pred = t(0, 0) + direction * 1.1 * (t(0, 7) - t(0, -7)) / 2.0;
-                else
-                    pred = extrapolate(t(direction * (k - 1), 0), t(direction * (k - 2), 0));
-            end else begin
+        for (int k = 1; k <= 7; k++) begin
+            if (fine != 0)
                 pred = t(direction * k, 0) + t(direction * (k - 1), fine) - t(direction * (k - 1), 0);
-            end
+            else if (k == 1)
+                pred = t(0, 0) + direction * 1.4 * (t(0, 7) - t(0, -7)) / 2.0;
+            else
+                pred = 2.0 * t(direction * (k - 1), 0) - t(direction * (k - 2), 0);
             measure(direction * k, fine, pred);
         end
     endtask
 
-    // Figures at the present common mode.
-    real fine_step_max;
+    // Print the figures of the present common mode.
     task automatic figures(input string suffix);
-        real step, worst, value, overlap_min, coarse_step_max, span;
-        integer k, m, c;
-        integer tables [0:2];
-        tables[0] = -7; tables[1] = 0; tables[2] = 7;
+        real step, value, fine_step_max, overlap_min, coarse_step_max, span;
+        int tables [3] = '{-7, 0, 7};
 
         fine_step_max = 0.0;
-        foreach (tables[i]) begin
-            c = tables[i];
-            for (m = -7; m < 7; m++) begin
-                step = t(c, m + 1) - t(c, m);
+        foreach (tables[i])
+            for (int m = -7; m < 7; m++) begin
+                step = t(tables[i], m + 1) - t(tables[i], m);
                 if (step > fine_step_max) fine_step_max = step;
             end
-        end
 
         coarse_step_max = 0.0;
-        for (k = -7; k < 7; k++) begin
+        for (int k = -7; k < 7; k++) begin
             step = t(k + 1, 0) - t(k, 0);
             if (step > coarse_step_max) coarse_step_max = step;
         end
 
+        // The fine steps are measured at coarse -7, 0 and +7 only, so the
+        // largest of them stands for the largest step at every coarse code.
         overlap_min = 1.0e9;
-        for (k = -7; k < 7; k++) begin
+        for (int k = -7; k < 7; k++) begin
             value = (t(k, 7) - t(k + 1, -7)) / fine_step_max;
             if (value < overlap_min) overlap_min = value;
         end
@@ -210,26 +200,33 @@ module trim_search (
         $display("overlap_min_steps%s = %.4f", suffix, overlap_min);
     endtask
 
+    // Report the largest shift of any code from its 0 V trip point.
+    task automatic shift_figure(input int cm);
+        real shift, worst;
+        worst = 0.0;
+        for (int k = 0; k < 15; k++)
+            for (int m = 0; m < 15; m++)
+                if (known[0][k][m] && known[cm][k][m]) begin
+                    shift = trip[cm][k][m] - trip[0][k][m];
+                    if (shift < 0) shift = -shift;
+                    if (shift > worst) worst = shift;
+                end
+        $display("cm_shift_%0d_mv = %.4f", 250 * cm, worst);
+    endtask
+
     initial begin
-        real shift, worst_shift [1:2];
-        integer k, m;
+        bit settle;
         done = 1'b0;
-        clk = 1'b0;
         cm_select = 2'd0;
         dac = 16'd32768;
         set_code(0, 0);
-        void'($value$plusargs("eval_ns=%f", eval_ns));
-        void'($value$plusargs("reset_ns=%f", reset_ns));
         void'($value$plusargs("resolution_mv=%f", resolution_mv));
         void'($value$plusargs("lsb_mv=%f", lsb_mv));
-        void'($value$plusargs("quick=%d", quick));
 
         // settle the latch with two clear decisions
-        begin
-            bit dummy;
-            decide(-5.0, dummy);
-            decide(5.0, dummy);
-        end
+        @(negedge tick);
+        decide(-5.0, settle);
+        decide(5.0, settle);
 
         for (cm_now = 0; cm_now < 3; cm_now++) begin
             cm_select = cm_now;
@@ -247,29 +244,18 @@ module trim_search (
             sweep_fine(7, -1, 1);
             sweep_fine(-7, 1, 1);
             sweep_fine(-7, -1, 1);
-            if (quick) cm_now = 3;
         end
 
-        for (int c = 1; c < 3; c++) begin
-            worst_shift[c] = 0.0;
-            for (k = 0; k < 15; k++)
-                for (m = 0; m < 15; m++)
-                    if (known[0][k][m] && known[c][k][m]) begin
-                        shift = trip[c][k][m] - trip[0][k][m];
-                        if (shift < 0) shift = -shift;
-                        if (shift > worst_shift[c]) worst_shift[c] = shift;
-                    end
-        end
-
-        $display("trim search used %0d decisions, %0d failed codes", decisions, failures);
+        $display("trim search used %0d decisions, %0d codes failed", decisions, failures);
         if (failures == 0) begin
-            if (!quick) begin
-                cm_now = 2; figures("_500");
-                cm_now = 1; figures("_250");
-                $display("cm_shift_250_mv = %.4f", worst_shift[1]);
-                $display("cm_shift_500_mv = %.4f", worst_shift[2]);
-            end
-            cm_now = 0; figures("");
+            cm_now = 2;
+            figures("_500");
+            cm_now = 1;
+            figures("_250");
+            shift_figure(1);
+            shift_figure(2);
+            cm_now = 0;
+            figures("");
         end
         done = 1'b1;
     end

@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+# Trim bench command
+
+proc fail {message} {
+    puts "trim bench failed: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists ::env($name)]} { fail "$name is not set" }
+}
+set dir $::env(SIGNOFF_DIR)
+set root [pwd]
+
+# compile the search loop next to the run
+puts "compiling benches/trim_search.sv"
+if {[catch {exec iverilog -g2012 -o [file join $dir trim_search.vvp] \
+        [file join $root benches trim_search.sv]} message]} {
+    fail "iverilog: $message"
+}
+
+# put the corner header and the cells under the deck's title line
+set in [open [file join $root benches trim.sp]]
+set lines [split [read $in] "\n"]
+close $in
+set out [open [file join $dir trim_run.sp] w]
+puts $out [lindex $lines 0]
+puts $out ".include $::env(SIGNOFF_HEADER)"
+puts $out ".include $::env(SIGNOFF_NETLIST)"
+puts $out [join [lrange $lines 1 end] "\n"]
+close $out
+
+# run ngspice in the run folder, where the deck finds trim_search.vvp
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
+puts "running the search at corner $corner"
+flush stdout
+cd $dir
+set log [open trim_run.log w]
+set pipe [open "|stdbuf -oL ngspice -b trim_run.sp 2>@1" r]
+set figures 0
+set stopped 0
+while {[gets $pipe line] >= 0} {
+    puts $log $line
+    if {[regexp {^(table |error|trim search|[a-z_0-9]+ = )} $line]} {
+        puts $line
+        flush stdout
+    }
+    if {[regexp {^range_pos_mv = } $line]} { set figures 1 }
+    if {[regexp {Timestep too small|simulation\(s\) aborted|Too many iterations} $line]} {
+        set stopped 1
+    }
+}
+set status [catch {close $pipe}]
+close $log
+
+if {$stopped} { fail "ngspice stopped early, see trim_run.log" }
+if {!$figures} { fail "no figures printed, see trim_run.log" }
+if {$status} { fail "ngspice returned an error after the figures, see trim_run.log" }

@@ -1,0 +1,80 @@
+# katsar
+
+katsar is a 10-bit, 100 kS/s differential successive-approximation ADC for the sensor front end of a
+body-worn medical chip, on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, 0 to 70 °C). It samples the
+input on the top plates of a binary cap_cmim DAC through two bootstrapped switches, converts with
+monotonic switching and a PMOS-input StrongARM comparator, and cancels the comparator's offset at
+wake-up with a 4-bit coarse and a 4-bit fine trim array set by its SystemVerilog controller. Full scale
+is ±1.0 V differential from a 1.0 V reference, so one LSB is 1.95 mV.
+
+```
+ vinp ─[bootstrap_switch]─┬─ topp ─────────────────┐
+                          │  cdac_half (p)         │     ┌───────────────┐
+ vinn ─[bootstrap_switch]─┼─ topn ──────────┐      ├────►│ comparator    │── dec ──┐
+                          │  cdac_half (n)  │      │     │ StrongARM and │         │
+                          │                 └──────┴────►│ trim array    │         │
+ clk_sample, clk_conv ─►[clock_gate]─ sample, comp_clk ─►└───────▲───────┘         │
+                                                                  │ trim enables   │
+ vref, vdd, vss            bottom-plate drivers ◄─ dac_p[8:0], dac_n[8:0] ─────────┤
+ rst_n, check ──────────────────────────────────────► katsar_ctrl (SystemVerilog) ◄┘
+                 data[9:0], valid, cal_done, cal_sat, trim_code[7:0], check_sign, check_valid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its d_cosim
+bridge to Icarus Verilog (`ivlng.so`), Icarus Verilog 13, tclsh and make, and `signoff`, the sign-off
+tool that this project is judged by. `tools/setup` installs what Debian packages give and stops with a
+message if the rest is missing. Two commands do the whole set-up and run from a fresh clone:
+
+| Command | What it runs |
+|---|---|
+| `make main` | the main job: calibration and eight DC conversions of the whole converter on transistors at typical, with the controller in d_cosim (`signoff sim signoff/katsar.toml dc --corner tt`) |
+| `make test` | the project's own tests: the bench loops against known answers, and the controller's self-checking bench and its script |
+
+`make signoff` runs the whole sign-off, as CI does (`bash .ci/run`). Its last line is the verdict, and
+only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the list of open items in `signoff/pending`, which CI prints. `make BENCH
+CORNER=NAME` runs one bench at one corner, for BENCH in cal, dc, power, comp, trim, dac, bootstrap,
+gate and logic, and NAME in tt, ss_1v08_0c and ff_1v32_70c.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V analog supply and ground |
+| vdd_d | supply | controller supply, kept apart so that analog power can be measured alone |
+| vref | input | 1.0 V reference, charges the DAC bottom plates |
+| vinp, vinn | input | differential input, ±1.0 V full scale around a 0.5 V common mode |
+| clk_sample | input | 100 kHz sample clock; the input is tracked while it is high and held at its falling edge |
+| clk_conv | input | 1.6 MHz conversion clock |
+| rst_n | input | active-low reset; the offset search starts when it is released with check low |
+| check | input | offset checks with the trim frozen: at code zero if high at reset release, at the calibrated code if raised after calibration |
+| data[9:0], valid | output | offset-binary code, 512 at zero input; valid is high for one clk_conv period per conversion |
+| cal_done, cal_sat | output | offset search finished, or stopped at the end of the trim range |
+| trim_code[7:0] | output | coarse and fine code in use, each sign and magnitude |
+| check_sign, check_valid | output | result of the last offset check, and a one-period strobe at its end |
+
+## Power-up and calibration
+
+Hold the inputs shorted at the common mode (vinp = vinn) from the release of rst_n until cal_done or
+cal_sat rises. The search takes at most 161 clk_conv periods (101 µs at 1.6 MHz). The converter then
+waits until the input has been tracked for two full clk_conv periods before its first conversion, and
+converts on every falling edge of clk_sample after that. The datasheet (doc/datasheet.rst) gives the
+timing and the measured figures.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a file, and katsar.spice, the analog top |
+| rtl/ | katsar_ctrl and its modules, and the d_cosim wrapper katsar_cosim |
+| benches/ | ngspice decks, the bench loops that run in d_cosim beside the controller, the logic bench |
+| signoff/ | katsar.toml, the locked limits katsar.limits.toml, and pending |
+| tests/ | the project's tests, cases/ (inputs written here), faults/ (planted test bugs) |
+| doc/ | datasheet, design review, design notes, parasitic estimate, plots |
+| tools/ | the set-up script and the plot generator |
