@@ -19,8 +19,9 @@ abfin [b_finished] [finished] unit_bit
 * hold the floating top plates for the operating point
 .ic v(xadc.topp)={vcm} v(xadc.topn)={vcm}
 
-* XSPICE devices cut trtol to 1 unless it is set again
-.options method=gear reltol=1e-4 xtrtol=7
+* Gear with more iterations a step rides through the latch's regeneration; the shunts keep
+* nodes behind open switches defined. trtol stays at the 1 that ngspice sets with XSPICE.
+.options method=gear reltol=1e-4 itl4=100 rshunt=1e12
 .tran 50n 210u
 .save v(finished) v(xadc.topp) v(xadc.topn)
 

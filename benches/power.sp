@@ -19,8 +19,9 @@ abwin [b_window b_finished] [window finished] unit_bit
 * hold the floating top plates for the operating point
 .ic v(xadc.topp)={vcm} v(xadc.topn)={vcm}
 
-* XSPICE devices cut trtol to 1 unless it is set again
-.options method=gear reltol=1e-4 xtrtol=7
+* Gear with more iterations a step rides through the latch's regeneration; the shunts keep
+* nodes behind open switches defined. trtol stays at the 1 that ngspice sets with XSPICE.
+.options method=gear reltol=1e-4 itl4=100 rshunt=1e12
 .tran 50n 180u
 .save v(window) v(finished) v(vdd) v(vref_src) i(vdd) i(vref)
 

@@ -3,13 +3,14 @@ comparator trim search
 * supplies
 vdd vdd 0 {vdd}
 
-* comparator clock, 100 ns period, through the kit AND cell as in the converter
+* Drive the comparator clock, 100 ns period, through 1 kOhm. With the kit AND
+* cell in this place the run stopped with 'timestep too small' at ss.
 vconv conv 0 pulse(0 {vdd} 20n 100p 100p 40n 100n)
-xgate clk conv vdd vdd 0 sg13g2_and2_1
+rgate conv clk 1k
 
 * search loop, sees the clock and outp, drives the trim pins and the bench DAC
 aread [clk outp] [tick decision] read_bridge
-.model read_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model read_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 asearch [tick decision] [done cm1 cm0 cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn6 cn5 cn4 cn3 cn2 cn1 cn0 fp2 fp1 fp0 fn2 fn1 fn0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] search
 .model search d_cosim simulation="ivlng" delay=10p sim_args=["trim_search.vvp"]
 

@@ -29,9 +29,11 @@ module trim_search (
     real trip [0:2][0:14][0:14];
     bit  known [0:2][0:14][0:14];
     integer decisions = 0;
+    integer unknowns = 0;
     integer failures = 0;
     integer cm_now = 0;
     real cm_delta = 0.0;
+    real cm_ratio = 1.0;
 
     // Set sign-magnitude codes: thermometer coarse, binary fine.
     task automatic set_code(input integer coarse, input integer fine);
@@ -53,8 +55,16 @@ module trim_search (
         if (code < 0) code = 0;
         if (code > 65535) code = 65535;
         dac = code[15:0];
-        @(negedge tick);
-        result = decision;
+        // The bridges report a level between their thresholds as unknown, so
+        // wait on levels rather than on edges.
+        wait (tick === 1'b1);
+        wait (tick === 1'b0);
+        if (decision !== 1'b0 && decision !== 1'b1) begin
+            unknowns++;
+            result = 1'b0;
+        end else begin
+            result = decision;
+        end
         decisions++;
     endtask
 
@@ -105,13 +115,15 @@ module trim_search (
 
     // Measure one code at the present common mode and log it.
     task automatic measure(input integer coarse, input integer fine, input real predicted);
-        real found, guess;
+        real found, guess, previous;
         bit ok;
         integer start_count;
         if (failures > 0) return;
         guess = predicted;
-        if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7])
-            guess = trip[cm_now - 1][coarse + 7][fine + 7] + cm_delta;
+        if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7]) begin
+            previous = trip[cm_now - 1][coarse + 7][fine + 7];
+            guess = (previous > 2.0 || previous < -2.0) ? previous * cm_ratio : previous + cm_delta;
+        end
         set_code(coarse, fine);
         start_count = decisions;
         search(guess, found, ok);
@@ -123,8 +135,11 @@ module trim_search (
         end
         trip[cm_now][coarse + 7][fine + 7] = found;
         known[cm_now][coarse + 7][fine + 7] = 1'b1;
-        if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7])
-            cm_delta = found - trip[cm_now - 1][coarse + 7][fine + 7];
+        if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7]) begin
+            previous = trip[cm_now - 1][coarse + 7][fine + 7];
+            cm_delta = found - previous;
+            if (previous > 2.0 || previous < -2.0) cm_ratio = found / previous;
+        end
         $display("table cm %0d mV coarse %0d fine %0d trip %.4f mV after %0d decisions",
                  250 * cm_now, coarse, fine, found, decisions - start_count);
     endtask
@@ -150,44 +165,47 @@ module trim_search (
         end
     endtask
 
-    // Sweep the coarse code at one fine code.
+    // Sweep the coarse code at one fine code. Steps shrink slowly with the
+    // code, so each is predicted from the ratio of the two before it.
     task automatic sweep_coarse(input integer fine, input integer direction);
-        real pred;
+        real pred, last, earlier;
         for (int k = 1; k <= 7; k++) begin
-            if (fine != 0)
-                pred = t(direction * k, 0) + t(direction * (k - 1), fine) - t(direction * (k - 1), 0);
-            else if (k == 1)
-                pred = t(0, 0) + direction * 1.4 * (t(0, 7) - t(0, -7)) / 2.0;
-            else
-                pred = 2.0 * t(direction * (k - 1), 0) - t(direction * (k - 2), 0);
+            if (fine != 0) begin
+                last = t(direction * (k - 1), fine) - t(direction * (k - 1), 0);
+                earlier = (k > 1) ? t(direction * (k - 2), fine) - t(direction * (k - 2), 0) : last;
+                pred = t(direction * k, 0) + last * last / earlier;
+            end else if (k == 1) begin
+                pred = t(0, 0) + direction * 0.6 * (t(0, 7) - t(0, -7));
+            end else if (k == 2) begin
+                pred = 2.0 * t(direction, 0) - t(0, 0);
+            end else begin
+                last = t(direction * (k - 1), 0) - t(direction * (k - 2), 0);
+                earlier = t(direction * (k - 2), 0) - t(direction * (k - 3), 0);
+                pred = t(direction * (k - 1), 0) + last * last / earlier;
+            end
             measure(direction * k, fine, pred);
         end
     endtask
 
-    // Print the figures of the present common mode.
-    task automatic figures(input string suffix);
+    // Print the figures of the present common mode. The fine steps are
+    // measured at coarse -7, 0 and +7 at 0 V and at coarse 0 elsewhere, so the
+    // largest of them stands for the largest step at every coarse code.
+    task automatic figures(input string suffix, input bit with_overlap);
         real step, value, fine_step_max, overlap_min, coarse_step_max, span;
         int tables [3] = '{-7, 0, 7};
 
         fine_step_max = 0.0;
         foreach (tables[i])
-            for (int m = -7; m < 7; m++) begin
-                step = t(tables[i], m + 1) - t(tables[i], m);
-                if (step > fine_step_max) fine_step_max = step;
-            end
+            for (int m = -7; m < 7; m++)
+                if (known[cm_now][tables[i] + 7][m + 7] && known[cm_now][tables[i] + 7][m + 8]) begin
+                    step = t(tables[i], m + 1) - t(tables[i], m);
+                    if (step > fine_step_max) fine_step_max = step;
+                end
 
         coarse_step_max = 0.0;
         for (int k = -7; k < 7; k++) begin
             step = t(k + 1, 0) - t(k, 0);
             if (step > coarse_step_max) coarse_step_max = step;
-        end
-
-        // The fine steps are measured at coarse -7, 0 and +7 only, so the
-        // largest of them stands for the largest step at every coarse code.
-        overlap_min = 1.0e9;
-        for (int k = -7; k < 7; k++) begin
-            value = (t(k, 7) - t(k + 1, -7)) / fine_step_max;
-            if (value < overlap_min) overlap_min = value;
         end
 
         span = t(0, 7) - t(0, -7);
@@ -197,7 +215,15 @@ module trim_search (
         $display("fine_step_max_mv%s = %.4f", suffix, fine_step_max);
         $display("fine_span_mv%s = %.4f", suffix, span);
         $display("coarse_over_fine_span%s = %.4f", suffix, coarse_step_max / span);
-        $display("overlap_min_steps%s = %.4f", suffix, overlap_min);
+
+        if (with_overlap) begin
+            overlap_min = 1.0e9;
+            for (int k = -7; k < 7; k++) begin
+                value = (t(k, 7) - t(k + 1, -7)) / fine_step_max;
+                if (value < overlap_min) overlap_min = value;
+            end
+            $display("overlap_min_steps%s = %.4f", suffix, overlap_min);
+        end
     endtask
 
     // Report the largest shift of any code from its 0 V trip point.
@@ -224,38 +250,62 @@ module trim_search (
         void'($value$plusargs("lsb_mv=%f", lsb_mv));
 
         // settle the latch with two clear decisions
-        @(negedge tick);
+        wait (tick === 1'b0);
         decide(-5.0, settle);
         decide(5.0, settle);
 
-        for (cm_now = 0; cm_now < 3; cm_now++) begin
+        // every code that the 0 V figures use
+        cm_now = 0;
+        cm_select = 0;
+        measure(0, 0, 0.0);
+        sweep_fine(0, 1, 0);
+        sweep_fine(0, -1, 0);
+        sweep_coarse(0, 1);
+        sweep_coarse(0, -1);
+        sweep_coarse(7, 1);
+        sweep_coarse(7, -1);
+        sweep_coarse(-7, 1);
+        sweep_coarse(-7, -1);
+        sweep_fine(7, 1, 1);
+        sweep_fine(7, -1, 1);
+        sweep_fine(-7, 1, 1);
+        sweep_fine(-7, -1, 1);
+
+        // Measure the coarse and fine tables through code zero and the range
+        // ends at 250 and 500 mV. The whole 0 V set at each common mode would
+        // cost about three times the CPU time.
+        for (cm_now = 1; cm_now < 3; cm_now++) begin
             cm_select = cm_now;
             cm_delta = 0.0;
+            cm_ratio = 1.0;
             measure(0, 0, 0.0);
             sweep_fine(0, 1, 0);
             sweep_fine(0, -1, 0);
             sweep_coarse(0, 1);
             sweep_coarse(0, -1);
-            sweep_coarse(7, 1);
-            sweep_coarse(7, -1);
-            sweep_coarse(-7, 1);
-            sweep_coarse(-7, -1);
-            sweep_fine(7, 1, 1);
-            sweep_fine(7, -1, 1);
-            sweep_fine(-7, 1, 1);
-            sweep_fine(-7, -1, 1);
+            measure(7, 7, 0.0);
+            measure(-7, -7, 0.0);
+            measure(7, -7, 0.0);
+            measure(-7, 7, 0.0);
         end
 
-        $display("trim search used %0d decisions, %0d codes failed", decisions, failures);
-        if (failures == 0) begin
+        $display("trim search used %0d decisions, %0d codes failed, %0d decisions unknown",
+                 decisions, failures, unknowns);
+        if (failures == 0 && unknowns == 0) begin
             cm_now = 2;
-            figures("_500");
+            figures("_500", 1'b0);
             cm_now = 1;
-            figures("_250");
+            figures("_250", 1'b0);
             shift_figure(1);
             shift_figure(2);
             cm_now = 0;
-            figures("");
+            figures("", 1'b1);
+        end
+
+        // let the last lines out before the deck stops
+        repeat (3) begin
+            wait (tick === 1'b1);
+            wait (tick === 1'b0);
         end
         done = 1'b1;
     end

@@ -1,0 +1,72 @@
+"""Datasheet plots from bench logs.
+
+Generates doc/trim_table.png from a trim bench log and doc/dc_codes.png from a dc bench log.
+Usage: python3 tools/plots.py TRIM_LOG DC_LOG LABEL
+"""
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def trim_levels(path):
+    levels = {}
+    pattern = re.compile(r"table cm (\d+) mV coarse (-?\d+) fine (-?\d+) trip (-?[\d.]+) mV")
+    with open(path, errors="replace") as log:
+        for match in pattern.finditer(log.read()):
+            cm, coarse, fine, trip = int(match[1]), int(match[2]), int(match[3]), float(match[4])
+            levels[(cm, coarse, fine)] = trip
+    if not levels:
+        raise SystemExit(f"{path}: no trim table lines")
+    return levels
+
+
+def dc_codes(path):
+    codes = {}
+    with open(path, errors="replace") as log:
+        for match in re.finditer(r"^code_(\d+) = (\d+)", log.read(), re.M):
+            codes[int(match[1])] = int(match[2])
+    if len(codes) != 8:
+        raise SystemExit(f"{path}: expected 8 codes, found {len(codes)}")
+    return codes
+
+
+def main():
+    trim_log, dc_log, label = sys.argv[1:4]
+
+    # trim levels against coarse code, fine at its ends and at zero
+    levels = trim_levels(trim_log)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for cm, colour in ((0, "tab:blue"), (250, "tab:orange"), (500, "tab:green")):
+        for fine, style in ((-7, ":"), (0, "-"), (7, "--")):
+            points = sorted((c, t) for (m, c, f), t in levels.items() if m == cm and f == fine)
+            if points:
+                axes.plot(*zip(*points), style, color=colour, marker=".",
+                          label=f"{cm} mV, fine {fine:+d}")
+    axes.set_xlabel("coarse code")
+    axes.set_ylabel("trip point shift (mV)")
+    axes.set_title(f"Trim levels, schematic, {label}")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6, ncol=3)
+    figure.tight_layout()
+    figure.savefig("doc/trim_table.png")
+
+    # code error of the eight DC inputs
+    codes = dc_codes(dc_log)
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    expected = sorted(codes)
+    axes.bar([str(code) for code in expected], [codes[code] - code for code in expected])
+    axes.axhline(1, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(-1, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("expected code (bin centre input)")
+    axes.set_ylabel("code error (LSB)")
+    axes.set_ylim(-2.5, 2.5)
+    axes.set_title(f"DC inputs after calibration, schematic, {label}")
+    figure.tight_layout()
+    figure.savefig("doc/dc_codes.png")
+
+
+if __name__ == "__main__":
+    main()
