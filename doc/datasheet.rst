@@ -36,7 +36,120 @@ clk_sample high while the controller allows it. The code is valid two periods af
 Measured figures
 ----------------
 
-FIGURES_TABLE
+Corners are tt (1.2 V, 27 °C), ss_1v08_0c (1.08 V, 0 °C) and ff_1v32_70c (1.32 V, 70 °C). A dash
+means that the run was not made; "no value" means that the run stopped before it printed the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit or budget
+     - tt
+     - ss_1v08_0c
+     - ff_1v32_70c
+   * - DC error of 8 inputs after calibration (dc)
+     - ±1 LSB at tt, ±2 LSB
+     - 1 LSB
+     - 1 LSB
+     - 2 LSB
+   * - Residual offset after calibration (cal)
+     - ±1.5 mV
+     - +0.86 mV
+     - no value
+     - −1.36 mV
+   * - Offset before trim, no mismatch (cal)
+     - printed
+     - −0.02 mV
+     - no value
+     - +0.02 mV
+   * - Clocks from reset to cal_done (cal)
+     - 256
+     - 71
+     - no value
+     - 71
+   * - Trimmed offset change to 250 mV common mode (cal)
+     - ±1 mV
+     - 0.00 mV
+     - no value
+     - −0.09 mV
+   * - Trimmed offset change to vcm (cal)
+     - ±2 mV
+     - −0.13 mV
+     - no value
+     - −0.06 mV
+   * - Trim range, positive and negative (trim)
+     - ≥ 40 mV
+     - 55.9, 55.9 mV
+     - 42.96, 42.95 mV
+     - −
+   * - Largest coarse step, largest fine step (trim)
+     - f ≤ 0.8 mV
+     - 7.96, 0.93 mV
+     - 6.06, 0.58 mV
+     - −
+   * - Fine overlap of adjacent coarse codes (trim)
+     - ≥ 1 fine step
+     - 1.18 steps
+     - −1.03 steps
+     - −
+   * - Decision time, 1 mV at 0 V common mode (comp)
+     - ≤ 20 ns
+     - 6.16 ns
+     - 9.71 ns
+     - 4.33 ns
+   * - Decision time, 1 mV at vcm (comp)
+     - ≤ 150 ns
+     - 5.10 ns
+     - 9.05 ns
+     - 3.83 ns
+   * - Comparator energy a decision (comp)
+     - about 250 fJ
+     - 253 fJ
+     - −
+     - 384 fJ
+   * - Analog power at 100 kS/s (power)
+     - ≤ 2 µW
+     - 0.88 µW
+     - −
+     - −
+   * - Top-plate parasitic plus dummy (dac)
+     - 1 ± 0.1 unit
+     - 1.63
+     - 1.49
+     - 1.82
+   * - Slowest DAC bit settling to 0.1 LSB (dac)
+     - ≤ 300 ns
+     - 101 ns
+     - 143 ns
+     - 72 ns
+   * - Sampling time constant, 10 pF from 1 kohm (bootstrap)
+     - ≤ 100 ns
+     - 38.2 ns
+     - 69.3 ns
+     - 29.6 ns
+   * - Droop of a held top plate over 7 µs (bootstrap)
+     - ≤ 0.5 mV
+     - 0.005 mV
+     - 0.00003 mV
+     - 0.28 mV
+   * - Margin below vdd + 10 % on any switch device (bootstrap)
+     - ≥ 0 V
+     - 0.048 V
+     - 0.020 V
+     - 0.059 V
+   * - Clock gate wrong levels (gate)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The logic bench (Icarus, once) gives 0 failures, 0 saturation misses and 0 unknown outputs after reset.
+The offset before trim at the corners is the systematic part only, because no mismatch is drawn there.
+
+The top-plate parasitic is counted from a floor plan sketch (doc/parasitic_estimate.rst). It is over one
+unit, so no dummy capacitor is placed and the plate carries 512.6 units instead of 512 at tt. The
+cause of the 1 LSB errors of codes 254, 510, 766 and 1015 at tt has not been separated yet between
+this gain error, the residual offset and the change of offset with common mode.
 
 Bench run times
 ---------------
@@ -45,7 +158,43 @@ CPU time of one run at tt on one core, measured with ``/usr/bin/time`` around ``
 budgets of the design review (R7). Runs that shared the machine with other simulations took longer in
 wall time, and the CPU times below are those of single runs.
 
-TIMES_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget (R7)
+     - CPU at tt
+   * - comp
+     - 1 min
+     - 7 s
+   * - trim
+     - 3 min
+     - 9.0 min (wall time, run beside others)
+   * - cal
+     - 6 min
+     - 25.4 min
+   * - dc
+     - 10 min
+     - 12.2 min
+   * - power
+     - 8 min
+     - 9.2 min
+   * - dac
+     - (block bench)
+     - 32 s
+   * - bootstrap
+     - (block bench)
+     - 5 s
+   * - gate
+     - (block bench)
+     - 22 s
+   * - logic
+     - (Icarus)
+     - 10 s
+
+trim, cal, dc and power run over their budgets. Each time step costs about 2 ms of device evaluation for some
+350 transistors, and ngspice keeps trtol at 1 once XSPICE devices are present; a run with trtol 7 was
+faster but stopped with "timestep too small" more often.
 
 Plots
 -----

@@ -86,3 +86,30 @@ Parasitic larger than a unit
    The counted top-plate parasitic is 1.63 units (comparator input 14 fF as estimated, TopMetal1
    strap 14.4 fF, run 3.7 fF, switch 0.5 fF), so the dummy of one unit less the parasitic would be
    negative and none is placed. The row dac_parasitic stays open with this figure.
+
+Whole converter
+---------------
+
+Calibration stopped at the end of the trim range
+   The first whole-converter run at tt, with an early comparator, raised cal_sat and read every code
+   about 10 low, because the coarse search walked up the coarse codes with shorted inputs. The trim
+   tables of that comparator draft, from its trim bench, had coarse steps of 10 to 14 mV at 0 V common
+   mode and fine steps of the wrong sign. The trim array was redesigned (sizes, and a matching switch
+   and drain load on the other side's integration node), and the dc bench at tt then converted within
+   1 LSB.
+
+"Timestep too small" in the cal transient
+   With the final comparator sizes the cal transient stops with "timestep too small" at
+   ss_1v08_0c (at 61.6 µs) and, with trtol at 7, also at tt (at 24.7 µs). The stop falls in a
+   comparator regeneration a few nanoseconds after a rising clock edge, while the bisection holds the
+   input within a few tens of microvolts of the trip point. Gear integration, itl4=100 and 1 Tohm
+   shunts did not remove it at ss; trtol back at 1 removed it at tt. The cause is not found yet, and
+   the calibration rows at ss and in the mismatch run stay open.
+
+Trim that shrinks with common mode
+   The trim table at tt (trim bench) gives 53.5 mV at coarse +7 and 0 V common mode but about 44 mV
+   at 500 mV, so a large trim code set at the final-bit common mode leaves several millivolts at the
+   first decision. At the corners, with no mismatch drawn, the calibrated code stays near zero and
+   the cal rows of offset change with common mode are met; the mismatch run has not given a value
+   yet. The input pair and trim devices are not yet in weak inversion over the whole range, and
+   that remains to be done.

@@ -73,7 +73,8 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
      - At the plan's budgets a whole run took 265 CPU minutes, over the CI limit on 2 cores.
      - One transient for each bench's cases, and per-bench budgets: comp 1, trim 3, agree 2,
        model 2, cal 6, power 8, dc 10 minutes.
-     - Timed runs of each bench at tt, kept in the datasheet. Open: cal runs over its budget.
+     - Timed runs of each bench at tt, kept in the datasheet. Open: trim, cal, dc and power run over
+       their budgets.
    * - R8
      - moderate
      - Eight mismatch draws at σ 8 mV rarely pass 21 mV, so the higher coarse codes never run on
@@ -92,4 +93,5 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
      - The rule c ≤ 14 f / 1.2 is replaced by a gated row from the trim table: at every corner and
        coarse code, the next code's lowest fine level lies at least one fine step below this code's
        highest. The fine devices are sized to meet it.
-     - Trim bench row trim_overlap at every corner; the logic bench's compressive table.
+     - Trim bench row trim_overlap at every corner; the logic bench's compressive table. Open:
+       1.18 fine steps at tt, but −1.03 at ss_1v08_0c, where the fine span is too small.
