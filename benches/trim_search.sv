@@ -119,6 +119,18 @@ module trim_search (
         bit ok;
         integer start_count;
         if (failures > 0) return;
+
+        // reuse a trip point from an earlier attempt of this run
+        if (known[cm_now][coarse + 7][fine + 7]) begin
+            found = trip[cm_now][coarse + 7][fine + 7];
+            if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7]) begin
+                previous = trip[cm_now - 1][coarse + 7][fine + 7];
+                cm_delta = found - previous;
+                if (previous > 2.0 || previous < -2.0) cm_ratio = found / previous;
+            end
+            return;
+        end
+
         guess = predicted;
         if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7]) begin
             previous = trip[cm_now - 1][coarse + 7][fine + 7];
@@ -242,12 +254,35 @@ module trim_search (
 
     initial begin
         bit settle;
+        string known_file;
+        integer file, cm_read, coarse_read, fine_read;
+        integer loaded;
+        real trip_read;
         done = 1'b0;
+        loaded = 0;
         cm_select = 2'd0;
         dac = 16'd32768;
         set_code(0, 0);
         void'($value$plusargs("resolution_mv=%f", resolution_mv));
         void'($value$plusargs("lsb_mv=%f", lsb_mv));
+
+        // load the trip points of earlier attempts
+        if ($test$plusargs("known")) begin
+            known_file = "trim_known.txt";
+            file = $fopen(known_file, "r");
+            if (file == 0) begin
+                $display("error: cannot read %s", known_file);
+                failures++;
+            end else begin
+                while ($fscanf(file, "%d %d %d %f\n", cm_read, coarse_read, fine_read, trip_read) == 4) begin
+                    trip[cm_read][coarse_read + 7][fine_read + 7] = trip_read;
+                    known[cm_read][coarse_read + 7][fine_read + 7] = 1'b1;
+                    loaded++;
+                end
+                $fclose(file);
+                $display("loaded %0d trip points from %s", loaded, known_file);
+            end
+        end
 
         // settle the latch with two clear decisions
         wait (tick === 1'b0);

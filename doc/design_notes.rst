@@ -111,5 +111,5 @@ Trim that shrinks with common mode
    at 500 mV, so a large trim code set at the final-bit common mode leaves several millivolts at the
    first decision. At the corners, with no mismatch drawn, the calibrated code stays near zero and
    the cal rows of offset change with common mode are met; the mismatch run has not given a value
-   yet. The input pair and trim devices are not yet in weak inversion over the whole range, and
-   that remains to be done.
+   yet. The gm/Id of the input pair and trim devices over common mode (R4) has not been measured
+   yet, and the trim is to be made to follow the pair more closely.

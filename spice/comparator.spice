@@ -48,14 +48,15 @@ xoutnn2 stackn outp vss vss sg13_lv_nmos w=0.3u l=0.13u      $ same as xoutpn1
 * than a fine step, against the trim. A matching switch and drain load on the
 * other side's integration node, closed by the same enable, cancels it.
 
-* coarse trim beside inp, each next device wider so that the steps stay equal
+* coarse trim beside inp, each next device wider, the last three a little
+* narrower than for equal steps so that the compressed fine span still covers them
 xcp0 coarsep0 inp tail vdd sg13_lv_pmos w=0.85u l=0.35u   $ pair length, so the step follows the pair over the corners
 xcp1 coarsep1 inp tail vdd sg13_lv_pmos w=0.99u l=0.35u   $ each next device is wider because the trim is compressive
 xcp2 coarsep2 inp tail vdd sg13_lv_pmos w=1.15u l=0.35u   $ see xcp1
 xcp3 coarsep3 inp tail vdd sg13_lv_pmos w=1.34u l=0.35u   $ see xcp1
-xcp4 coarsep4 inp tail vdd sg13_lv_pmos w=1.57u l=0.35u   $ see xcp1
-xcp5 coarsep5 inp tail vdd sg13_lv_pmos w=1.84u l=0.35u   $ see xcp1
-xcp6 coarsep6 inp tail vdd sg13_lv_pmos w=2.17u l=0.35u   $ see xcp1
+xcp4 coarsep4 inp tail vdd sg13_lv_pmos w=1.51u l=0.35u   $ see xcp1
+xcp5 coarsep5 inp tail vdd sg13_lv_pmos w=1.7u l=0.35u   $ see xcp1
+xcp6 coarsep6 inp tail vdd sg13_lv_pmos w=1.94u l=0.35u   $ see xcp1
 xscp0 intp cp0 coarsep0 vss sg13_lv_nmos w=0.15u l=0.13u   $ minimum: on-resistance is small beside the trim device, least added load
 xscp1 intp cp1 coarsep1 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 xscp2 intp cp2 coarsep2 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
@@ -69,9 +70,9 @@ xcn0 coarsen0 inn tail vdd sg13_lv_pmos w=0.85u l=0.35u   $ mirror of xcp0
 xcn1 coarsen1 inn tail vdd sg13_lv_pmos w=0.99u l=0.35u   $ mirror of xcp1
 xcn2 coarsen2 inn tail vdd sg13_lv_pmos w=1.15u l=0.35u   $ mirror of xcp2
 xcn3 coarsen3 inn tail vdd sg13_lv_pmos w=1.34u l=0.35u   $ mirror of xcp3
-xcn4 coarsen4 inn tail vdd sg13_lv_pmos w=1.57u l=0.35u   $ mirror of xcp4
-xcn5 coarsen5 inn tail vdd sg13_lv_pmos w=1.84u l=0.35u   $ mirror of xcp5
-xcn6 coarsen6 inn tail vdd sg13_lv_pmos w=2.17u l=0.35u   $ mirror of xcp6
+xcn4 coarsen4 inn tail vdd sg13_lv_pmos w=1.51u l=0.35u   $ mirror of xcp4
+xcn5 coarsen5 inn tail vdd sg13_lv_pmos w=1.7u l=0.35u   $ mirror of xcp5
+xcn6 coarsen6 inn tail vdd sg13_lv_pmos w=1.94u l=0.35u   $ mirror of xcp6
 xscn0 intn cn0 coarsen0 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 xscn1 intn cn1 coarsen1 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 xscn2 intn cn2 coarsen2 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
@@ -92,9 +93,9 @@ xlcp0 loadcp0 vdd vdd vdd sg13_lv_pmos w=0.85u l=0.35u    $ drain copy of xcp0, 
 xlcp1 loadcp1 vdd vdd vdd sg13_lv_pmos w=0.99u l=0.35u    $ drain copy of xcp1
 xlcp2 loadcp2 vdd vdd vdd sg13_lv_pmos w=1.15u l=0.35u    $ drain copy of xcp2
 xlcp3 loadcp3 vdd vdd vdd sg13_lv_pmos w=1.34u l=0.35u    $ drain copy of xcp3
-xlcp4 loadcp4 vdd vdd vdd sg13_lv_pmos w=1.57u l=0.35u    $ drain copy of xcp4
-xlcp5 loadcp5 vdd vdd vdd sg13_lv_pmos w=1.84u l=0.35u    $ drain copy of xcp5
-xlcp6 loadcp6 vdd vdd vdd sg13_lv_pmos w=2.17u l=0.35u    $ drain copy of xcp6
+xlcp4 loadcp4 vdd vdd vdd sg13_lv_pmos w=1.51u l=0.35u    $ drain copy of xcp4
+xlcp5 loadcp5 vdd vdd vdd sg13_lv_pmos w=1.7u l=0.35u    $ drain copy of xcp5
+xlcp6 loadcp6 vdd vdd vdd sg13_lv_pmos w=1.94u l=0.35u    $ drain copy of xcp6
 xbcn0 intp cn0 loadcn0 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xscn0
 xbcn1 intp cn1 loadcn1 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xscn1
 xbcn2 intp cn2 loadcn2 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xscn2
@@ -106,34 +107,34 @@ xlcn0 loadcn0 vdd vdd vdd sg13_lv_pmos w=0.85u l=0.35u    $ drain copy of xcn0
 xlcn1 loadcn1 vdd vdd vdd sg13_lv_pmos w=0.99u l=0.35u    $ drain copy of xcn1
 xlcn2 loadcn2 vdd vdd vdd sg13_lv_pmos w=1.15u l=0.35u    $ drain copy of xcn2
 xlcn3 loadcn3 vdd vdd vdd sg13_lv_pmos w=1.34u l=0.35u    $ drain copy of xcn3
-xlcn4 loadcn4 vdd vdd vdd sg13_lv_pmos w=1.57u l=0.35u    $ drain copy of xcn4
-xlcn5 loadcn5 vdd vdd vdd sg13_lv_pmos w=1.84u l=0.35u    $ drain copy of xcn5
-xlcn6 loadcn6 vdd vdd vdd sg13_lv_pmos w=2.17u l=0.35u    $ drain copy of xcn6
+xlcn4 loadcn4 vdd vdd vdd sg13_lv_pmos w=1.51u l=0.35u    $ drain copy of xcn4
+xlcn5 loadcn5 vdd vdd vdd sg13_lv_pmos w=1.7u l=0.35u    $ drain copy of xcn5
+xlcn6 loadcn6 vdd vdd vdd sg13_lv_pmos w=1.94u l=0.35u    $ drain copy of xcn6
 
 * Fine units are separate instances because m would give them one mismatch
-* draw. At 1 um they still track the 0.35 um pair over the kit corners, where
+* draw. At 0.7 um they still track the 0.35 um pair over the kit corners, where
 * minimum-length devices would not.
 
 * fine trim beside inp, weights 1, 2 and 4
-xfp0a finep0 inp tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ minimum width, length sets the unit step
-xfp1a finep1 inp tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfp1b finep1 inp tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfp2a finep2 inp tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfp2b finep2 inp tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfp2c finep2 inp tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfp2d finep2 inp tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
+xfp0a finep0 inp tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ minimum width, length sets the unit step
+xfp1a finep1 inp tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfp1b finep1 inp tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfp2a finep2 inp tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfp2b finep2 inp tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfp2c finep2 inp tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfp2d finep2 inp tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
 xsfp0 intp fp0 finep0 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 xsfp1 intp fp1 finep1 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 xsfp2 intp fp2 finep2 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 
 * fine trim beside inn
-xfn0a finen0 inn tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ mirror of xfp0a
-xfn1a finen1 inn tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfn1b finen1 inn tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfn2a finen2 inn tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfn2b finen2 inn tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfn2c finen2 inn tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
-xfn2d finen2 inn tail vdd sg13_lv_pmos w=0.15u l=0.8u   $ unit
+xfn0a finen0 inn tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ mirror of xfp0a
+xfn1a finen1 inn tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfn1b finen1 inn tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfn2a finen2 inn tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfn2b finen2 inn tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfn2c finen2 inn tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
+xfn2d finen2 inn tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ unit
 xsfn0 intn fn0 finen0 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 xsfn1 intn fn1 finen1 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 xsfn2 intn fn2 finen2 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
@@ -142,15 +143,15 @@ xsfn2 intn fn2 finen2 vss sg13_lv_nmos w=0.15u l=0.13u   $ see xscp0
 xbfp0 intn fp0 loadfp0 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xsfp0
 xbfp1 intn fp1 loadfp1 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xsfp1
 xbfp2 intn fp2 loadfp2 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xsfp2
-xlfp0 loadfp0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.8u     $ drain copy of one unit
-xlfp1 loadfp1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.8u      $ drain copy of two units, no matching needed
-xlfp2 loadfp2 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.8u      $ drain copy of four units
+xlfp0 loadfp0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.7u     $ drain copy of one unit
+xlfp1 loadfp1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.7u      $ drain copy of two units, no matching needed
+xlfp2 loadfp2 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.7u      $ drain copy of four units
 xbfn0 intp fn0 loadfn0 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xsfn0
 xbfn1 intp fn1 loadfn1 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xsfn1
 xbfn2 intp fn2 loadfn2 vss sg13_lv_nmos w=0.15u l=0.13u   $ copy of xsfn2
-xlfn0 loadfn0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.8u     $ drain copy of one unit
-xlfn1 loadfn1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.8u      $ drain copy of two units
-xlfn2 loadfn2 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.8u      $ drain copy of four units
+xlfn0 loadfn0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.7u     $ drain copy of one unit
+xlfn1 loadfn1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.7u      $ drain copy of two units
+xlfn2 loadfn2 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.7u      $ drain copy of four units
 
 * wire and well loads, estimates until extraction
 cwtail tail vss 8f         $ estimate: strap to 30 source contacts and the cross-coupled pair well
