@@ -104,7 +104,10 @@ Calibration stopped at the end of the trim range
    comparator regeneration a few nanoseconds after a rising clock edge, while the bisection holds the
    input within a few tens of microvolts of the trip point. Gear integration, itl4=100 and 1 Tohm
    shunts did not remove it at ss; trtol back at 1 removed it at tt. The cause is not found yet, and
-   the calibration rows at ss and in the mismatch run stay open.
+   the calibration rows at ss and in the mismatch run stay open. In the CI run the trim bench's
+   transient stopped the same way at tt (30.3 µs) and ff_1v32_70c (55.9 µs), and 3 of the 8
+   mismatch samples of the cal bench stopped too, so the comparator's regeneration is the place to
+   look first.
 
 Trim that shrinks with common mode
    The trim table at tt (trim bench) gives 53.5 mV at coarse +7 and 0 V common mode but about 44 mV
