@@ -64,10 +64,9 @@ for {set attempt 1} {$attempt <= 4} {incr attempt} {
         if {[regexp {^overlap_min_steps = } $line]} { set figures 1 }
         if {[regexp {Timestep too small|simulation\(s\) aborted|Too many iterations} $line]} {
             if {$figures} {
-                puts "note: ngspice reported '$line' after the last figure"
+                puts "note: ngspice reported an error after the last figure, see trim_run.log"
             } else {
                 set stopped 1
-                puts "note: ngspice stopped: $line"
             }
         }
     }
@@ -75,6 +74,7 @@ for {set attempt 1} {$attempt <= 4} {incr attempt} {
 
     if {$figures} break
     if {!$stopped} { fail "no figures printed and no stop reported, see trim_run.log" }
+    puts "note: attempt $attempt stopped early, see trim_run.log"
     if {[llength $found] == 0} { fail "ngspice stopped before any new trip point, see trim_run.log" }
     set handle [open trim_known.txt a]
     foreach entry $found { puts $handle $entry }

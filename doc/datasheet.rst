@@ -143,7 +143,9 @@ means that the run was not made; "no value" means that the run stopped before it
      - 0
      - 0
 
-The logic bench (Icarus, once) gives 0 failures, 0 saturation misses and 0 unknown outputs after reset.
+The tt trim figures come from a run of an earlier version of the trim bench deck with the same
+comparator; the committed trim bench stopped with "timestep too small" at tt and ff_1v32_70c in the
+CI run. The logic bench (Icarus, once) gives 0 failures, 0 saturation misses and 0 unknown outputs after reset.
 The offset before trim at the corners is the systematic part only, because no mismatch is drawn there.
 
 The top-plate parasitic is counted from a floor plan sketch (doc/parasitic_estimate.rst). It is over one

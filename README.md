@@ -33,7 +33,7 @@ converter. The worst of the three corners (tt, ss_1v08_0c, ff_1v32_70c) is given
 | Residual offset after calibration | ±1.5 mV | +0.86 mV (tt), −1.36 mV (ff); ss gives no value yet | cal |
 | Calibration time from reset | 256 clocks | 71 clocks (tt, ff) | cal |
 | Offset before trim | printed | −0.02 mV (tt), +0.02 mV (ff), no mismatch | cal |
-| Trim range, each sign | ≥ 40 mV | 42.96 mV (ss), 55.9 mV (tt) | trim |
+| Trim range, each sign | ≥ 40 mV | 42.96 mV (ss); 55.9 mV at tt came from an earlier version of the trim bench deck, and the committed one stops at tt and ff with "timestep too small" | trim |
 | Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 9.71 ns (ss), 6.16 ns (tt) | comp |
 | Analog power at 100 kS/s, typical | ≤ 2 µW | 0.88 µW (vdd 0.32, vref 0.57) | power, tt |
 | Controller bench: failures, saturation misses, unknown outputs | 0 | 0, 0, 0 | logic |
@@ -42,8 +42,8 @@ converter. The worst of the three corners (tt, ss_1v08_0c, ff_1v32_70c) is given
 | Controller flow: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built yet | flow |
 
 Open items, with their reasons, are in `signoff/pending`: the model, the agree bench, the flow and the
-drawn core are not built, the cal transient at ss_1v08_0c and in the mismatch run stops with "timestep
-too small" in ngspice, the fine trim overlap at ss_1v08_0c is short of one fine step, and the top-plate
+drawn core are not built, the cal transient at ss_1v08_0c and in the mismatch run and the trim
+transient at tt and ff stop with "timestep too small" in ngspice, the fine trim overlap at ss_1v08_0c is short of one fine step, and the top-plate
 parasitic is 1.5 to 1.8 units against its budget of one.
 
 ## Running it
