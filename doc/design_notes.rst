@@ -116,3 +116,32 @@ Trim that shrinks with common mode
    the cal rows of offset change with common mode are met; the mismatch run has not given a value
    yet. The gm/Id of the input pair and trim devices over common mode (R4) has not been measured
    yet, and the trim is to be made to follow the pair more closely.
+
+Comparator and trim array
+-------------------------
+
+Drain-side switches reversed the trim
+   A closed enable switch and the trim drain add capacitance to the integration node, which
+   outweighed the unit's current at 0 V common mode: fine +1 read −2.8 mV in the trim bench. A
+   matching switch and drain copy on the other integration node, closed by the same enable,
+   cancels the load.
+
+Corner shift of short against long devices
+   The current ratio of an L = 1 µm device to an L = 0.13 µm device was 0.56 at tt, 2.1 at ss and
+   0.19 at ff, so fine and coarse steps moved apart over the corners. The pair and coarse devices are
+   now 0.35 µm long and the fine devices 0.7 µm; the fine to coarse ratio still spreads by about 1.7
+   between ss and ff.
+
+Pair in triode at 0 V at ff
+   With its bulk on the tail, the input pair left saturation at 0 V common mode at ff, and
+   decisions at ±1 mV came out wrong. The pair and trim bulks are now at vdd.
+
+Weak inversion against decision time
+   A weak-inversion tail met R4 but gave 58 ns decision time at ss against the 20 ns limit. The tail
+   stays current-limited in moderate inversion, so the trim shrinks with common mode (see the note
+   above). Not fixed.
+
+Trim bench restarts
+   The trim bench's transient also stops with "timestep too small" at a regenerating decision. Its
+   script restarts the search from the codes already measured; in the CI run the tt and ff trim runs
+   still ended without figures. The restart works round the stop and does not cure it.
