@@ -308,7 +308,7 @@ module trim_search (
 
         // Measure the coarse and fine tables through code zero and the range
         // ends at 250 and 500 mV. The whole 0 V set at each common mode would
-        // cost about three times the CPU time.
+        // take about two thirds more CPU time.
         for (cm_now = 1; cm_now < 3; cm_now++) begin
             cm_select = cm_now;
             cm_delta = 0.0;

@@ -10,7 +10,9 @@ xclkn reset clk vss vss sg13_lv_nmos w=0.3u l=0.13u   $ half the pull-up strengt
 * current-limited tail
 xtail tail reset vdd vdd sg13_lv_pmos w=1.1u l=2u    $ long channel limits the current, sized for the decision time at ss
 
-* input pair
+* Input pair and trim devices have their bulk at vdd. With the bulk on the
+* tail the pair entered triode at 0 V common mode before the latch fired, and
+* decisions on inputs under 1 mV came out wrong at ff.
 xinp intp inp tail vdd sg13_lv_pmos w=6u l=0.35u    $ 0.35 um tracks the trim devices over the corners, 2.1 um2 for matching
 xinn intn inn tail vdd sg13_lv_pmos w=6u l=0.35u    $ same as xinp
 
@@ -28,7 +30,7 @@ xresln latchn reset vss vss sg13_lv_nmos w=0.15u l=0.13u   $ same as xreslp
 
 * latch node inverters
 xsensepp latchpb latchp vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ small load on the latch node
-xsensepn latchpb latchp vss vss sg13_lv_nmos w=0.15u l=0.13u  $ weak pull-down keeps the threshold above the common-mode rise of the latch
+xsensepn latchpb latchp vss vss sg13_lv_nmos w=0.15u l=0.13u  $ weak pull-down raises the switching threshold
 xsensenp latchnb latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ same as xsensepp
 xsensenn latchnb latchn vss vss sg13_lv_nmos w=0.15u l=0.13u  $ same as xsensepn
 
@@ -112,8 +114,8 @@ xlcn5 loadcn5 vdd vdd vdd sg13_lv_pmos w=1.7u l=0.35u    $ drain copy of xcn5
 xlcn6 loadcn6 vdd vdd vdd sg13_lv_pmos w=1.94u l=0.35u    $ drain copy of xcn6
 
 * Fine units are separate instances because m would give them one mismatch
-* draw. At 0.7 um they still track the 0.35 um pair over the kit corners, where
-* minimum-length devices would not.
+* draw. At 0.7 um they follow the 0.35 um pair over the kit corners far more
+* closely than minimum-length devices would.
 
 * fine trim beside inp, weights 1, 2 and 4
 xfp0a finep0 inp tail vdd sg13_lv_pmos w=0.15u l=0.7u   $ minimum width, length sets the unit step
