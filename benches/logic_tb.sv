@@ -79,14 +79,16 @@ module logic_tb;
     // Conversion clock
     always #(PERIOD / 2.0) clk_conv = ~clk_conv;
 
-    // Sample clock, four periods high from a rising edge of clk_conv
+    // Sample clock, four periods high from a rising edge of clk_conv unless
+    // a case sets another high time
     int rise_count = 0;
     int slot       = 0;
+    int high_slots = HIGH_SLOTS;
 
     always @(posedge clk_conv) begin
         rise_count++;
         slot = (rise_count + sample_phase) % SLOTS;
-        clk_sample = (slot < HIGH_SLOTS);
+        clk_sample = (slot < high_slots);
     end
 
     // Input values, bin centres and both overloads
@@ -765,6 +767,20 @@ module logic_tb;
                      1'b0, 3, 1'b0);
         end
         end_group("hand-over sweep", run, failed);
+
+        // A square sample clock is low for only eight periods, fewer than the
+        // ten decisions, and one high for twelve periods is low for four. The
+        // sampling switches must stay open until the tenth decision is
+        // registered, or the last decisions see the new input.
+        start_group("long sample clock high time", run, failed);
+        for (int high = SLOTS / 2; high <= 12; high += 4) begin
+            high_slots = high;
+            for (int phase = 0; phase < SLOTS; phase += 3)
+                run_case($sformatf("sample clock high %0d periods, phase %0d", high, phase),
+                         NOMINAL, 7.7, phase, 1'b0, 1, 1'b0);
+        end
+        high_slots = HIGH_SLOTS;
+        end_group("long sample clock high time", run, failed);
 
         if (cal_phases != 16'hffff) begin
             $display("FAIL hand-over coverage: calibration hand-over missed phases %016b", ~cal_phases);

@@ -31,7 +31,11 @@ Conversion timing
 A conversion takes 16 clk_conv periods. The comparator evaluates while clk_conv is high (312 ns) and resets
 while it is low. The controller registers each decision on the falling edge of clk_conv and switches one
 bottom plate of the higher side from vref to vss, so the DAC settles in the low phase. The sample phase is
-clk_sample high while the controller allows it. The code is valid two periods after the tenth decision.
+clk_sample high while the controller allows it: sample_en stays low from the falling edge of clk_sample
+until the tenth decision is registered, so a clk_sample that rises again during the conversion (a square
+wave is low for only 8 periods) does not close the sampling switches before the last decision. Both edges
+of clk_sample belong on rising edges of clk_conv, and its high time may be 4 to 12 of the 16 periods; the
+logic bench runs 4, 8 and 12. The code is valid two periods after the tenth decision.
 
 Measured figures
 ----------------

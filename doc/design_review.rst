@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand calculation against the
 specification and the locked limits. The table keeps each fault that was found, its fix and the test
-or run that covers it. A second reading of the plan later added the case S1. "Open" marks what is
+or run that covers it. A second reading of the plan later added the cases S1 to S3. "Open" marks what is
 not built or not met yet; every such item also stands in ``signoff/pending``.
 
 .. list-table::
@@ -95,3 +95,27 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        highest. The fine devices are sized to meet it.
      - Trim bench row trim_overlap at every corner; the logic bench's compressive table. Open:
        1.18 fine steps at tt, but −1.03 at ss_1v08_0c, where the fine span is too small.
+   * - S2
+     - serious
+     - The plan gives clk_sample no longest high time. A square wave is low for 8 clk_conv periods,
+       fewer than the 10 decisions, so if the sampling switches closed on its rising edge the last
+       two decisions would compare the new input instead of the residue.
+     - The controller keeps sample_en low from the falling edge of clk_sample until the tenth
+       decision is registered, and the port table states the allowed high time (4 to 12 of the 16
+       periods) and that both edges fall on rising edges of clk_conv.
+     - Logic bench group "long sample clock high time": clk_sample high for 8 and 12 periods, with
+       each code checked against the input sampled at the falling edge. A copy of the controller
+       that raised sample_en two decisions early failed it (run once, not kept as a planted fault).
+   * - S3
+     - serious
+     - When the input moves by full scale between samples at 1.32 V, the top plate still sits near
+       the old input as tracking starts, and a gate boosted to vin + vdd would see about 2.3 V to
+       the top plate for as long as the switch takes to settle.
+     - The bootstrap capacitor's bottom plate is fed from both sides of the switch, so it stays
+       near the lower of input and top plate and the gate never rises more than a boost above
+       the top plate.
+     - Bootstrap bench paths leak_rise and leak_fall swing the input by 1 V during hold, so the
+       next sample phase starts with the top plate 1 V from the input; the row
+       switch_device_voltage gates every pair of terminals at every corner. At ff_1v32_70c the
+       largest pair is 1.393 V against 1.452 V (signoff sim bootstrap --corner ff_1v32_70c,
+       schematic).

@@ -72,7 +72,7 @@ gate and logic, and NAME in tt, ss_1v08_0c and ff_1v32_70c.
 | vdd_d | supply | controller supply, kept apart so that analog power can be measured alone |
 | vref | input | 1.0 V reference, charges the DAC bottom plates |
 | vinp, vinn | input | differential input, ±1.0 V full scale around a 0.5 V common mode |
-| clk_sample | input | 100 kHz sample clock; the input is tracked while it is high and held at its falling edge |
+| clk_sample | input | 100 kHz sample clock; the input is tracked while it is high and held at its falling edge. Both edges on rising edges of clk_conv, high for 4 to 12 of its 16 clk_conv periods (a square wave serves): the sampling switches stay open until the tenth decision is registered |
 | clk_conv | input | 1.6 MHz conversion clock |
 | rst_n | input | active-low reset; the offset search starts when it is released with check low |
 | check | input | offset checks with the trim frozen: at code zero if high at reset release, at the calibrated code if raised after calibration |
