@@ -55,47 +55,47 @@ means that the run was not made; "no value" means that the run stopped before it
      - ±1 LSB at tt, ±2 LSB
      - 1 LSB
      - 1 LSB
-     - 2 LSB
+     - 1 LSB
    * - Residual offset after calibration (cal)
      - ±1.5 mV
-     - +0.86 mV
-     - no value
-     - −1.36 mV
+     - +0.98 mV
+     - +0.61 mV
+     - −1.67 mV (missed)
    * - Offset before trim, no mismatch (cal)
      - printed
      - −0.02 mV
-     - no value
+     - −0.02 mV
      - +0.02 mV
    * - Clocks from reset to cal_done (cal)
      - 256
      - 71
-     - no value
+     - 71
      - 71
    * - Trimmed offset change to 250 mV common mode (cal)
      - ±1 mV
+     - −0.03 mV
+     - −0.16 mV
      - 0.00 mV
-     - no value
-     - −0.09 mV
    * - Trimmed offset change to vcm (cal)
      - ±2 mV
-     - −0.13 mV
-     - no value
-     - −0.06 mV
+     - −0.16 mV
+     - −0.28 mV
+     - +0.06 mV
    * - Trim range, positive and negative (trim)
      - ≥ 40 mV
-     - 55.9, 55.9 mV
-     - 42.96, 42.95 mV
-     - −
+     - 55.28, 55.27 mV
+     - 42.27, 42.25 mV
+     - 65.32, 65.29 mV
    * - Largest coarse step, largest fine step (trim)
      - f ≤ 0.8 mV
-     - 7.96, 0.93 mV
-     - 6.06, 0.58 mV
-     - −
+     - 7.98, 1.07 mV
+     - 5.92, 0.65 mV
+     - 9.56, 1.68 mV
    * - Fine overlap of adjacent coarse codes (trim)
      - ≥ 1 fine step
-     - 1.18 steps
-     - −1.03 steps
-     - −
+     - 2.81 steps
+     - 0.68 steps
+     - 4.70 steps
    * - Decision time, 1 mV at 0 V common mode (comp)
      - ≤ 20 ns
      - 6.16 ns
@@ -147,9 +147,17 @@ means that the run was not made; "no value" means that the run stopped before it
      - 0
      - 0
 
-The tt trim figures come from a run of an earlier version of the trim bench deck with the same
-comparator; the committed trim bench stopped with "timestep too small" at tt and ff_1v32_70c in the
-CI run. The logic bench (Icarus, once) gives 0 failures, 0 saturation misses and 0 unknown outputs after reset.
+The residual offset at ff_1v32_70c misses its limit because the fine step there reaches 1.68 mV, over
+the 0.8 mV budget, so the search can end up to a whole step from zero; the fine step is over budget at
+tt as well. The logic bench (Icarus, once) gives 0 failures, 0 saturation misses and 0 unknown outputs
+after reset.
+
+With mismatch (cal bench at tt, 8 fixed-seed samples, ``--samples 8``) the offset before trim ranges
+from −8.14 to +8.48 mV, calibration takes 29 to 78 clocks, and the residual offset lies between −0.45
+and +1.27 mV. Sample 3 printed −0.36 mV and 78 clocks, but ngspice then stopped its transient at
+250.9 µs with every node NaN, so signoff counts it as giving no value. The change of the trimmed
+offset with common mode reaches −4.5 mV in sample 4 (R4), where the corners without mismatch stay
+within 0.3 mV.
 The offset before trim at the corners is the systematic part only, because no mismatch is drawn there.
 
 The top-plate parasitic is counted from a floor plan sketch (doc/parasitic_estimate.rst). It is over one
@@ -162,7 +170,9 @@ Bench run times
 
 CPU time of one run at tt on one core, measured with ``/usr/bin/time`` around ``signoff sim``, against the
 budgets of the design review (R7). Runs that shared the machine with other simulations took longer in
-wall time, and the CPU times below are those of single runs.
+wall time, and the CPU times below are those of single runs. They were measured before the cal, dc,
+power and trim decks set convstep, convabsstep and cshunt (see the design notes); the runs made since
+shared the machine and were not timed.
 
 .. list-table::
    :header-rows: 1

@@ -98,16 +98,31 @@ Calibration stopped at the end of the trim range
    and drain load on the other side's integration node), and the dc bench at tt then converted within
    1 LSB.
 
-"Timestep too small" in the cal transient
-   With the final comparator sizes the cal transient stops with "timestep too small" at
-   ss_1v08_0c (at 61.6 µs) and, with trtol at 7, also at tt (at 24.7 µs). The stop falls in a
-   comparator regeneration a few nanoseconds after a rising clock edge, while the bisection holds the
-   input within a few tens of microvolts of the trip point. Gear integration, itl4=100 and 1 Tohm
-   shunts did not remove it at ss; trtol back at 1 removed it at tt. The cause is not found yet, and
-   the calibration rows at ss and in the mismatch run stay open. In the CI run the trim bench's
-   transient stopped the same way at tt (30.3 µs) and ff_1v32_70c (55.9 µs), and 3 of the 8
-   mismatch samples of the cal bench stopped too, so the comparator's regeneration is the place to
-   look first.
+"Timestep too small" in the cal, dc and trim transients
+   The cal transient stopped with "timestep too small" at ss_1v08_0c and in 5 of 8 mismatch samples,
+   the dc transient at ss_1v08_0c, and the trim transient at tt and ff_1v32_70c, each time in a
+   comparator regeneration a few nanoseconds after a rising clock edge, mostly with "cause
+   unrecorded" and no trouble node. The step was cut by 8 for non-convergence from a few hundred
+   picoseconds down to below the minimum step, so the time point failed at every step size.
+
+   The trim bench at tt stopped at 9.827 µs on every run, a reproducer of 70 s. itl4=500 and
+   gmin=1e-10 left the stop where it was. With convstep=100 and convabsstep=100 the same run passed
+   9.827 µs with its first 18 trip points identical to the failing run. So one cause is XSPICE's
+   convergence limiting of code-model inputs: an analog input of the adc_bridge may move by at most
+   a quarter of its value or 0.1 V between Newton iterations, and each limited iteration counts as
+   unconverged without naming a node.
+
+   With that limit lifted, the cal mismatch run at tt still stopped in 3 of 9 runs (the nominal run
+   and samples 5 and 6, at 88 to 112 µs), and the dc run at ss_1v08_0c at 124.7 µs, now mostly with
+   "trouble with node vref". With ngdebug set, a run that stopped this way reported every node,
+   vref first, as NaN at each attempt: once an iterate turns NaN, ngspice starts every smaller step
+   from it, and the PSP devices, compiled through OSDI, have no predictor or voltage limiting to
+   bring the iteration back. Where the first NaN arises (a device evaluation or the solver) has not
+   been found. Adding cshunt=1e-17, 10 aF from every node to ground, removed these stops in the
+   same nine cal runs and the dc run, but sample 3 then stopped the same way at 250.9 µs.
+   Trapezoidal integration, and copies of the bridge inputs raised by 1 V, had each passed some
+   stops but left others. The cal, dc, power and trim decks set convstep, convabsstep and cshunt;
+   the stop of sample 3 stays open.
 
 Trim that shrinks with common mode
    The trim table at tt (trim bench) gives 53.5 mV at coarse +7 and 0 V common mode but about 44 mV
@@ -142,6 +157,19 @@ Weak inversion against decision time
    above). Not fixed.
 
 Trim bench restarts
-   The trim bench's transient also stops with "timestep too small" at a regenerating decision. Its
-   script restarts the search from the codes already measured; in the CI run the tt and ff trim runs
-   still ended without figures. The restart works round the stop and does not cure it.
+   Before the cause above was found, the trim bench's script was made to restart the search from
+   the codes already measured when ngspice stopped. The restart stays as a guard and prints a note
+   in the command log when it acts. With convstep, convabsstep and cshunt set, the trim runs at tt
+   and ff_1v32_70c passed in their first attempt; at ss_1v08_0c the first attempt still stopped,
+   after 113 trip points, and the second finished the table.
+
+Fine step too large at ff
+   With the final sizes the fine step reaches 1.07 mV at tt and 1.68 mV at ff_1v32_70c (trim bench),
+   against the plan's 0.8 mV, because the fine span was widened until adjacent coarse codes
+   overlapped at ss_1v08_0c, and the trim grows about 1.6 times from ss to ff. The search ends on
+   the level nearest the offset on the side of the first vote, so the residual can reach a whole
+   fine step: the cal bench gave −1.67 mV at ff against the 1.5 mV limit. The earlier run at ff gave
+   −1.36 mV with the same comparator, as the last votes fall at other levels when the simulator
+   settings change. Not fixed: the fine devices need a span that tracks the coarse step over the
+   corners (fine and coarse at the same length, or a fine array split by corner-independent ratios),
+   so that overlap at ss and step size at ff can both hold.

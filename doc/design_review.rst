@@ -94,7 +94,7 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        coarse code, the next code's lowest fine level lies at least one fine step below this code's
        highest. The fine devices are sized to meet it.
      - Trim bench row trim_overlap at every corner; the logic bench's compressive table. Open:
-       1.18 fine steps at tt, but −1.03 at ss_1v08_0c, where the fine span is too small.
+       2.81 fine steps at tt and 4.70 at ff_1v32_70c, but 0.68 at ss_1v08_0c, where the fine span is too small.
    * - S2
      - serious
      - The plan gives clk_sample no longest high time. A square wave is low for 8 clk_conv periods,

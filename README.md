@@ -24,27 +24,29 @@ is ±1.0 V differential from a 1.0 V reference, so one LSB is 1.95 mV.
 
 Every figure is from the schematic (no layout is drawn yet), simulated with ngspice through `signoff sim
 signoff/katsar.toml BENCH --corner CORNER`, with the controller in d_cosim where the bench is the whole
-converter. The worst of the three corners (tt, ss_1v08_0c, ff_1v32_70c) is given where all three ran.
+converter. The corners are tt, ss_1v08_0c (ss) and ff_1v32_70c (ff).
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | DC error, 8 inputs after calibration, typical | ±1 LSB | 1 LSB | dc, tt |
-| DC error, 8 inputs after calibration, every corner | ±2 LSB | 2 LSB (ff), 1 LSB (tt, ss) | dc, three corners |
-| Residual offset after calibration | ±1.5 mV | +0.86 mV (tt), −1.36 mV (ff); ss gives no value yet | cal |
-| Calibration time from reset | 256 clocks | 71 clocks (tt, ff) | cal |
-| Offset before trim | printed | −0.02 mV (tt), +0.02 mV (ff), no mismatch | cal |
-| Trim range, each sign | ≥ 40 mV | 42.96 mV (ss); 55.9 mV at tt came from an earlier version of the trim bench deck, and the committed one stops at tt and ff with "timestep too small" | trim |
+| DC error, 8 inputs after calibration, every corner | ±2 LSB | 1 LSB (tt, ss, ff) | dc, three corners |
+| Residual offset after calibration | ±1.5 mV | +0.98 mV (tt), +0.61 mV (ss); **−1.67 mV (ff), missed** | cal |
+| Residual offset, 8 mismatch samples at tt | ±1.5 mV | −0.45 to +1.27 mV in 7 samples; sample 3 stops in ngspice | cal, tt, samples |
+| Calibration time from reset | 256 clocks | 71 clocks (three corners), 29 to 78 with mismatch | cal |
+| Offset before trim | printed | ±0.02 mV with no mismatch; −8.14 to +8.48 mV over the 8 samples | cal |
+| Trim range, each sign | ≥ 40 mV | 42.25 mV (ss), 55.27 mV (tt), 65.29 mV (ff) | trim |
 | Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 9.71 ns (ss), 6.16 ns (tt) | comp |
-| Analog power at 100 kS/s, typical | ≤ 2 µW | 0.88 µW (vdd 0.32, vref 0.57) | power, tt |
+| Analog power at 100 kS/s, typical | ≤ 2 µW | 0.88 µW (vdd 0.31, vref 0.57) | power, tt |
 | Controller bench: failures, saturation misses, unknown outputs | 0 | 0, 0, 0 | logic |
 | SNDR near Nyquist, from the model | ≥ 55 dB | not built yet | model |
 | Model against transistors, residual offset | ≤ 0.6 mV | not built yet | agree |
 | Controller flow: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built yet | flow |
 
 Open items, with their reasons, are in `signoff/pending`: the model, the agree bench, the flow and the
-drawn core are not built, the cal transient at ss_1v08_0c and in the mismatch run and the trim
-transient at tt and ff stop with "timestep too small" in ngspice, the fine trim overlap at ss_1v08_0c is short of one fine step, and the top-plate
-parasitic is 1.5 to 1.8 units against its budget of one.
+drawn core are not built; the residual offset at ff_1v32_70c is missed because the fine trim step
+there reaches 1.68 mV; mismatch sample 3 of the cal bench stops in ngspice with every node NaN; the
+fine trim overlap at ss_1v08_0c is 0.68 of a fine step against one; and the top-plate parasitic is 1.5
+to 1.8 units against its budget of one.
 
 ## Running it
 
