@@ -99,17 +99,17 @@ means that the run was not made; "no value" means that the run stopped before it
    * - Decision time, 1 mV at 0 V common mode (comp)
      - ≤ 20 ns
      - 6.16 ns
-     - 9.71 ns
+     - 9.52 ns
      - 4.33 ns
    * - Decision time, 1 mV at vcm (comp)
      - ≤ 150 ns
      - 5.10 ns
-     - 9.05 ns
+     - 8.90 ns
      - 3.83 ns
    * - Comparator energy a decision (comp)
      - about 250 fJ
      - 253 fJ
-     - −
+     - 178 fJ
      - 384 fJ
    * - Analog power at 100 kS/s (power)
      - ≤ 2 µW

@@ -35,7 +35,7 @@ converter. The corners are tt, ss_1v08_0c (ss) and ff_1v32_70c (ff).
 | Calibration time from reset | 256 clocks | 71 clocks (three corners), 29 to 78 with mismatch | cal |
 | Offset before trim | printed | ±0.02 mV with no mismatch; −8.14 to +8.48 mV over the 8 samples | cal |
 | Trim range, each sign | ≥ 40 mV | 42.25 mV (ss), 55.27 mV (tt), 65.29 mV (ff) | trim |
-| Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 9.71 ns (ss), 6.16 ns (tt) | comp |
+| Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 9.52 ns (ss), 6.16 ns (tt) | comp |
 | Analog power at 100 kS/s, typical | ≤ 2 µW | 0.88 µW (vdd 0.31, vref 0.57) | power, tt |
 | Controller bench: failures, saturation misses, unknown outputs | 0 | 0, 0, 0 | logic |
 | SNDR near Nyquist, from the model | ≥ 55 dB | not built yet | model |
