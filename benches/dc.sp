@@ -16,19 +16,6 @@ actl [d_dec d_check d_rst_n d_clk_sample d_clk_conv]
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/dc_cosim.vvp"] delay=100p
 abfin [b_finished] [finished] unit_bit
 
-* hold the floating top plates for the operating point
-.ic v(xadc.topp)={vcm} v(xadc.topn)={vcm}
-
-* Gear with more iterations a step rides through the latch's regeneration; the shunts keep
-* nodes behind open switches defined. trtol stays at the 1 that ngspice sets with XSPICE.
-* Two settings keep ngspice from stopping with "timestep too small" at a regenerating
-* decision (see the design notes). XSPICE limits how far an analog input of a code
-* model (the adc_bridge) may move between Newton iterations, by default a quarter of
-* its value or 0.1 V, and counts each limited iteration as unconverged; convstep and
-* convabsstep at 100 leave the input free, and that input draws no current. cshunt
-* adds 10 aF from every node to ground, a few percent of the gate capacitance of the
-* smallest device, and removed the stops that remained.
-.options method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 50n 210u
 .save v(finished) v(xadc.topp) v(xadc.topn)
 

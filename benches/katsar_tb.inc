@@ -53,3 +53,18 @@ about [d_sample_en d_track d_comp_en
 xadc vinp vinn vref vdd vss clk_sample clk_conv sample_en track comp_en
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn6 cn5 cn4 cn3 cn2 cn1 cn0 fp2 fp1 fp0 fn2 fn1 fn0 dec katsar
+
+* hold the floating top plates for the operating point
+.ic v(xadc.topp)={vcm} v(xadc.topn)={vcm}
+
+* Solver settings of the whole-converter benches. Gear with more iterations a step
+* rides through the latch's regeneration; the shunt resistors keep nodes behind open
+* switches defined; trtol stays at the 1 that ngspice sets with XSPICE. The rest keep
+* ngspice from stopping with "timestep too small" at a regenerating decision (see the
+* design notes): XSPICE limits how far an analog input of a code model (the
+* adc_bridge) may move between Newton iterations, by default a quarter of its value
+* or 0.1 V, and counts each limited iteration as unconverged, so convstep and
+* convabsstep at 100 leave that input free (it draws no current); cshunt adds 10 aF
+* from every node to ground, a few percent of the gate capacitance of the smallest
+* device, which removed most of the stops that remained.
+.options method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100

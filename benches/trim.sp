@@ -46,13 +46,8 @@ xloadn bufn outn vdd 0 sg13g2_buf_1
 
 * Keep trtol at 1, which XSPICE sets. At 7 the trip points at large codes
 * moved by 0.2 mV against reltol=1e-6.
-* Two settings keep ngspice from stopping with "timestep too small" at a regenerating
-* decision (see the design notes). XSPICE limits how far an analog input of a code
-* model (the adc_bridge) may move between Newton iterations, by default a quarter of
-* its value or 0.1 V, and counts each limited iteration as unconverged; convstep and
-* convabsstep at 100 leave the input free, and that input draws no current. cshunt
-* adds 10 aF from every node to ground, a few percent of the gate capacitance of the
-* smallest device, and removed the stops that remained.
+* convstep, convabsstep and cshunt keep ngspice from stopping with "timestep too
+* small" at a regenerating decision; benches/katsar_tb.inc gives the reasons.
 .option method=gear reltol=1e-4 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 1n 400u 0 5n
 

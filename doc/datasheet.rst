@@ -171,7 +171,7 @@ Bench run times
 CPU time of one run at tt on one core, measured with ``/usr/bin/time`` around ``signoff sim``, against the
 budgets of the design review (R7). Runs that shared the machine with other simulations took longer in
 wall time, and the CPU times below are those of single runs. They were measured before the cal, dc,
-power and trim decks set convstep, convabsstep and cshunt (see the design notes); the runs made since
+power and trim benches set convstep, convabsstep and cshunt (see the design notes); the runs made since
 shared the machine and were not timed.
 
 .. list-table::

@@ -121,15 +121,16 @@ Calibration stopped at the end of the trim range
    been found. Adding cshunt=1e-17, 10 aF from every node to ground, removed these stops in the
    same nine cal runs and the dc run, but sample 3 then stopped the same way at 250.9 µs.
    Trapezoidal integration, and copies of the bridge inputs raised by 1 V, had each passed some
-   stops but left others. The cal, dc, power and trim decks set convstep, convabsstep and cshunt;
-   the stop of sample 3 stays open.
+   stops but left others. The whole-converter benches (through benches/katsar_tb.inc) and the trim
+   deck set convstep, convabsstep and cshunt; the stop of sample 3 stays open.
 
 Trim that shrinks with common mode
    The trim table at tt (trim bench) gives 53.5 mV at coarse +7 and 0 V common mode but about 44 mV
    at 500 mV, so a large trim code set at the final-bit common mode leaves several millivolts at the
    first decision. At the corners, with no mismatch drawn, the calibrated code stays near zero and
-   the cal rows of offset change with common mode are met; the mismatch run has not given a value
-   yet. The gm/Id of the input pair and trim devices over common mode (R4) has not been measured
+   the cal rows of offset change with common mode are met; in the mismatch run at tt the change to
+   250 mV reaches −4.5 mV (sample 4, cal bench with ``--samples 8``), where those rows, which judge
+   the corners only, would allow ±1 mV. The gm/Id of the input pair and trim devices over common mode (R4) has not been measured
    yet, and the trim is to be made to follow the pair more closely.
 
 Comparator and trim array
@@ -157,7 +158,7 @@ Weak inversion against decision time
    above). Not fixed.
 
 Trim bench restarts
-   Before the cause above was found, the trim bench's script was made to restart the search from
+   Before the settings above were found, the trim bench's script was made to restart the search from
    the codes already measured when ngspice stopped. The restart stays as a guard and prints a note
    in the command log when it acts. With convstep, convabsstep and cshunt set, the trim runs at tt
    and ff_1v32_70c passed in their first attempt; at ss_1v08_0c the first attempt still stopped,

@@ -33,7 +33,7 @@ converter. The corners are tt, ss_1v08_0c (ss) and ff_1v32_70c (ff).
 | Residual offset after calibration | ±1.5 mV | +0.98 mV (tt), +0.61 mV (ss); **−1.67 mV (ff), missed** | cal |
 | Residual offset, 8 mismatch samples at tt | ±1.5 mV | −0.45 to +1.27 mV in 7 samples; sample 3 stops in ngspice | cal, tt, samples |
 | Calibration time from reset | 256 clocks | 71 clocks (three corners), 29 to 78 with mismatch | cal |
-| Offset before trim | printed | ±0.02 mV with no mismatch; −8.14 to +8.48 mV over the 8 samples | cal |
+| Offset before trim | printed | ±0.02 mV with no mismatch; −8.14 to +8.48 mV over the 8 samples (sample 3 as printed before its stop) | cal |
 | Trim range, each sign | ≥ 40 mV | 42.25 mV (ss), 55.27 mV (tt), 65.29 mV (ff) | trim |
 | Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 9.52 ns (ss), 6.16 ns (tt) | comp |
 | Analog power at 100 kS/s, typical | ≤ 2 µW | 0.88 µW (vdd 0.31, vref 0.57) | power, tt |
