@@ -8,7 +8,7 @@ IVERILOG ?= iverilog -g2012
 RTL := $(wildcard rtl/*.sv)
 BENCHES := cal dc power comp trim dac bootstrap gate logic
 
-.PHONY: all setup rtl benches main test signoff pending clean $(BENCHES)
+.PHONY: all setup rtl benches main test signoff pending crossed clean $(BENCHES)
 
 all: setup rtl benches
 
@@ -45,6 +45,10 @@ $(BENCHES): all
 # whole sign-off, as CI runs it
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# crossed corners, outside CI: each block's shortest bench
+crossed: all
+	tclsh tools/crossed.tcl
 
 pending:
 	@cat signoff/pending
