@@ -4,13 +4,17 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/katsar.toml
 CORNER   ?= tt
 IVERILOG ?= iverilog -g2012
+PDK_ROOT ?= /opt/pdk
+MAGIC    ?= magic
+KLAYOUT  ?= klayout
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 RTL := $(wildcard rtl/*.sv)
 BENCHES := cal dc power comp trim dac bootstrap gate logic
 
-.PHONY: all setup rtl benches main test signoff pending clean $(BENCHES)
+.PHONY: all setup rtl benches layout layout-png main test signoff pending clean $(BENCHES)
 
-all: setup rtl benches
+all: setup rtl benches layout
 
 # tools: installs what Debian gives, checks the rest
 setup:
@@ -29,6 +33,17 @@ benches: build/bench/cal_cosim.vvp build/bench/dc_cosim.vvp
 build/bench/%_cosim.vvp: benches/%_cosim.sv benches/%_loop.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_cosim -o $@ $^
+
+# comparator core in Magic; the script writes the GDS only when Magic's own DRC is clean
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null
+	@test -s $@
+
+# picture of the core for the documents
+layout-png: build/layout/comparator.gds
+	$(KLAYOUT) -zz -r tools/layout_png.py
 
 # main job: calibration and eight conversions of the whole converter at typical
 main: all

@@ -155,13 +155,4 @@ xlfn0 loadfn0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.7u     $ drain copy of one un
 xlfn1 loadfn1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.7u      $ drain copy of two units
 xlfn2 loadfn2 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.7u      $ drain copy of four units
 
-* wire and well loads, estimates until extraction
-cwtail tail vss 8f         $ estimate: strap to 30 source contacts and the cross-coupled pair well
-cwintp intp vss 2f         $ estimate: integration node wiring
-cwintn intn vss 2f         $ estimate
-cwlatchp latchp vss 2f     $ estimate: latch node wiring
-cwlatchn latchn vss 2f     $ estimate
-cwoutp outp vss 1f         $ estimate: run to the output pin
-cwoutn outn vss 1f         $ estimate
-
 .ends comparator

@@ -1,0 +1,606 @@
+# Comparator core layout
+
+# Devices: name, type, w and l in um, then drain, gate, source and bulk nets
+set devices {
+    xclkp    p 0.5   0.13  reset    clk      vdd      vdd
+    xclkn    n 0.3   0.13  reset    clk      vss      vss
+    xtail    p 1.1   2     tail     reset    vdd      vdd
+    xinp     p 6     0.35  intp     inp      tail     vdd
+    xinn     p 6     0.35  intn     inn      tail     vdd
+    xcrossp  p 0.5   0.13  latchp   latchn   intp     tail
+    xcrossn  p 0.5   0.13  latchn   latchp   intn     tail
+    xholdp   n 0.3   0.13  latchp   latchn   vss      vss
+    xholdn   n 0.3   0.13  latchn   latchp   vss      vss
+    xresip   n 0.15  0.13  intp     reset    vss      vss
+    xresin   n 0.15  0.13  intn     reset    vss      vss
+    xreslp   n 0.15  0.13  latchp   reset    vss      vss
+    xresln   n 0.15  0.13  latchn   reset    vss      vss
+    xsensepp p 0.3   0.13  latchpb  latchp   vdd      vdd
+    xsensepn n 0.15  0.13  latchpb  latchp   vss      vss
+    xsensenp p 0.3   0.13  latchnb  latchn   vdd      vdd
+    xsensenn n 0.15  0.13  latchnb  latchn   vss      vss
+    xoutpp1  p 0.3   0.13  outp     latchnb  vdd      vdd
+    xoutpp2  p 0.3   0.13  outp     outn     vdd      vdd
+    xoutpn1  n 0.3   0.13  outp     latchnb  stackp   vss
+    xoutpn2  n 0.3   0.13  stackp   outn     vss      vss
+    xoutnp1  p 0.3   0.13  outn     latchpb  vdd      vdd
+    xoutnp2  p 0.3   0.13  outn     outp     vdd      vdd
+    xoutnn1  n 0.3   0.13  outn     latchpb  stackn   vss
+    xoutnn2  n 0.3   0.13  stackn   outp     vss      vss
+    xcp0     p 0.85  0.35  coarsep0 inp      tail     vdd
+    xcp1     p 0.99  0.35  coarsep1 inp      tail     vdd
+    xcp2     p 1.15  0.35  coarsep2 inp      tail     vdd
+    xcp3     p 1.34  0.35  coarsep3 inp      tail     vdd
+    xcp4     p 1.51  0.35  coarsep4 inp      tail     vdd
+    xcp5     p 1.7   0.35  coarsep5 inp      tail     vdd
+    xcp6     p 1.94  0.35  coarsep6 inp      tail     vdd
+    xcn0     p 0.85  0.35  coarsen0 inn      tail     vdd
+    xcn1     p 0.99  0.35  coarsen1 inn      tail     vdd
+    xcn2     p 1.15  0.35  coarsen2 inn      tail     vdd
+    xcn3     p 1.34  0.35  coarsen3 inn      tail     vdd
+    xcn4     p 1.51  0.35  coarsen4 inn      tail     vdd
+    xcn5     p 1.7   0.35  coarsen5 inn      tail     vdd
+    xcn6     p 1.94  0.35  coarsen6 inn      tail     vdd
+    xlcp0    p 0.85  0.35  loadcp0  vdd      vdd      vdd
+    xlcp1    p 0.99  0.35  loadcp1  vdd      vdd      vdd
+    xlcp2    p 1.15  0.35  loadcp2  vdd      vdd      vdd
+    xlcp3    p 1.34  0.35  loadcp3  vdd      vdd      vdd
+    xlcp4    p 1.51  0.35  loadcp4  vdd      vdd      vdd
+    xlcp5    p 1.7   0.35  loadcp5  vdd      vdd      vdd
+    xlcp6    p 1.94  0.35  loadcp6  vdd      vdd      vdd
+    xlcn0    p 0.85  0.35  loadcn0  vdd      vdd      vdd
+    xlcn1    p 0.99  0.35  loadcn1  vdd      vdd      vdd
+    xlcn2    p 1.15  0.35  loadcn2  vdd      vdd      vdd
+    xlcn3    p 1.34  0.35  loadcn3  vdd      vdd      vdd
+    xlcn4    p 1.51  0.35  loadcn4  vdd      vdd      vdd
+    xlcn5    p 1.7   0.35  loadcn5  vdd      vdd      vdd
+    xlcn6    p 1.94  0.35  loadcn6  vdd      vdd      vdd
+    xfp0a    p 0.15  0.7   finep0   inp      tail     vdd
+    xfp1a    p 0.15  0.7   finep1   inp      tail     vdd
+    xfp1b    p 0.15  0.7   finep1   inp      tail     vdd
+    xfp2a    p 0.15  0.7   finep2   inp      tail     vdd
+    xfp2b    p 0.15  0.7   finep2   inp      tail     vdd
+    xfp2c    p 0.15  0.7   finep2   inp      tail     vdd
+    xfp2d    p 0.15  0.7   finep2   inp      tail     vdd
+    xfn0a    p 0.15  0.7   finen0   inn      tail     vdd
+    xfn1a    p 0.15  0.7   finen1   inn      tail     vdd
+    xfn1b    p 0.15  0.7   finen1   inn      tail     vdd
+    xfn2a    p 0.15  0.7   finen2   inn      tail     vdd
+    xfn2b    p 0.15  0.7   finen2   inn      tail     vdd
+    xfn2c    p 0.15  0.7   finen2   inn      tail     vdd
+    xfn2d    p 0.15  0.7   finen2   inn      tail     vdd
+    xlfp0    p 0.15  0.7   loadfp0  vdd      vdd      vdd
+    xlfp1    p 0.3   0.7   loadfp1  vdd      vdd      vdd
+    xlfp2    p 0.6   0.7   loadfp2  vdd      vdd      vdd
+    xlfn0    p 0.15  0.7   loadfn0  vdd      vdd      vdd
+    xlfn1    p 0.3   0.7   loadfn1  vdd      vdd      vdd
+    xlfn2    p 0.6   0.7   loadfn2  vdd      vdd      vdd
+}
+
+# Switches: all minimum NMOS, drain on an integration node
+set switch_size {0.15 0.13}
+foreach side {p n} own {intp intn} other {intn intp} {
+    for {set k 0} {$k < 7} {incr k} {
+        lappend devices xsc$side$k n {*}$switch_size $own c$side$k coarse$side$k vss
+        lappend devices xbc$side$k n {*}$switch_size $other c$side$k loadc$side$k vss
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        lappend devices xsf$side$k n {*}$switch_size $own f$side$k fine$side$k vss
+        lappend devices xbf$side$k n {*}$switch_size $other f$side$k loadf$side$k vss
+    }
+}
+
+set ports {inp inn clk outp outn cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6
+    fp0 fp1 fp2 fn0 fn1 fn2 vdd vss}
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+# Grid and rules (um)
+set grid 0.005
+set device_gap 0.3
+set well_gap 1.4
+set track_pitch 0.42
+set channel_clearance 0.45
+set channel_gap 0.6
+set trunk_pitch 0.5
+
+proc on_grid {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc draw {layer x1 y1 x2 y2} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    paint $layer
+}
+
+# Read the device table
+foreach {name type w l d g s b} $devices {
+    set device($name) [list $type $w $l $d $g $s $b]
+}
+
+# Build mirror partners: each balance copy faces the device it balances
+proc partner {slot} {
+    if {[regexp {^xc([pn])([0-9])$} $slot -> side k]} { return xlc$side$k }
+    if {[regexp {^xlc([pn])([0-9])$} $slot -> side k]} { return xc$side$k }
+    if {[regexp {^xsc([pn])([0-9])$} $slot -> side k]} { return xbc$side$k }
+    if {[regexp {^xbc([pn])([0-9])$} $slot -> side k]} { return xsc$side$k }
+    if {[regexp {^xsf([pn])([0-9])$} $slot -> side k]} { return xbf$side$k }
+    if {[regexp {^xbf([pn])([0-9])$} $slot -> side k]} { return xsf$side$k }
+    if {[regexp {^xf([pn])([0-9])([a-d])$} $slot -> side k unit]} {
+        return xlf$side$k/[expr {[scan $unit %c] - 96}]
+    }
+    if {[regexp {^xlf([pn])([0-9])/([1-4])$} $slot -> side k unit]} {
+        return xf$side$k[format %c [expr {$unit + 96}]]
+    }
+    return $slot
+}
+
+proc mirrored_row {left centre} {
+    set right {}
+    foreach slot [lreverse $left] { lappend right [partner $slot] }
+    return [concat $left $centre $right]
+}
+
+# Place rows, top to bottom
+set coarse_left {ntap}
+set switch_left {ptap}
+for {set k 6} {$k >= 0} {incr k -1} {
+    if {$k % 2 == 0} {
+        lappend coarse_left xcp$k xlcn$k
+        lappend switch_left xscp$k xbcn$k
+    } else {
+        lappend coarse_left xcn$k xlcp$k
+        lappend switch_left xscn$k xbcp$k
+    }
+    if {$k == 3} {
+        lappend coarse_left ntap
+        lappend switch_left ptap
+    }
+}
+lappend coarse_left ntap
+lappend switch_left xsfp0 xbfn0 xsfp1 xbfn1 xsfp2 xbfn2
+set fine_left {ntap xfp0a xlfn0/1 xfp1a xlfn1/1 xfp2a xlfn2/1 xfp2b xlfn2/2 ntap
+    xfn1b xlfp1/2 xfn2c xlfp2/3 xfn2d xlfp2/4 ntap}
+
+set rows [list \
+    latch_p p [list ntap xoutpp2 xoutpp1 xsensepp xclkp ntap:tail xcrossp ntap:tail xcrossn ntap:tail \
+                   xsensenp xoutnp1 xoutnp2 xtail ntap] \
+    fine p [mirrored_row $fine_left {dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2}] \
+    coarse p [mirrored_row $coarse_left {dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2}] \
+    switch n [mirrored_row $switch_left {ptap}] \
+    latch_n n [list ptap xoutpn1 xoutpn2 xsensepn xholdp xreslp xresip ptap xclkn xresin xresln \
+                   xholdn xsensenn xoutnn1 xoutnn2 ptap]]
+
+# Split devices into equal parts
+foreach {row type slots} $rows {
+    foreach slot $slots {
+        if {[regexp {^(x[a-z0-9]+)/[0-9]+$} $slot -> base]} {
+            incr parts($base)
+        }
+    }
+}
+
+proc part_size {slot} {
+    global device parts
+    if {[string match dummy_* $slot]} {
+        lassign $device(xinp) type w l
+        return [list $type [format %.3f [expr {double($w) / $parts(xinp)}]] $l vdd vdd vdd vdd]
+    }
+    regexp {^(x[a-z0-9]+)(/([0-9]+))?$} $slot -> base - index
+    lassign $device($base) type w l d g s b
+    if {[info exists parts($base)]} {
+        set n $parts($base)
+        set unit [expr {floor(double($w) / $n / 0.01 + 1e-6) * 0.01}]
+        if {$index == $n} { set unit [expr {$w - $unit * ($n - 1)}] }
+        set w $unit
+    }
+    return [list $type [format %.3f $w] $l $d $g $s $b]
+}
+
+# Draw each device size once and read its shapes back
+file delete -force $out_dir
+file mkdir $out_dir
+proc read_mag {file} {
+    set shapes {}
+    set layer ""
+    set fh [open $file]
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend shapes $layer [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]
+        }
+    }
+    close $fh
+    return $shapes
+}
+
+proc bounds {shapes layers {test {}}} {
+    set box {}
+    foreach {layer x1 y1 x2 y2} $shapes {
+        if {[lsearch -exact $layers $layer] < 0} continue
+        if {$test ne "" && ![apply [list {x1 y1 x2 y2} $test] $x1 $y1 $x2 $y2]} continue
+        if {$box eq ""} {
+            set box [list $x1 $y1 $x2 $y2]
+        } else {
+            lassign $box a b c d
+            set box [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+        }
+    }
+    return $box
+}
+
+proc device_cell {type w l} {
+    global cells out_dir
+    set key $type/$w/$l
+    if {[info exists cells($key)]} { return $cells($key) }
+    set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    # Move the gate contact away from the diffusion: at the kit's default the
+    # contact's metal sits under 0.18 um from a narrow device's drain metal.
+    set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 m 1 guard 0 \
+        topc 1 botc 0 gate_to_polycont 0.40 doports 0]
+    load $cell
+    save $out_dir/$cell.mag
+    set shapes [read_mag $out_dir/$cell.mag]
+    set metal_layers {metal1 via1 metal2}
+    set active {pdiff ndiff pdiffc ndiffc pmos nmos}
+    set all {pdiff ndiff pdiffc ndiffc pmos nmos poly polycont metal1 via1 metal2}
+    set outline [bounds $shapes $all]
+    set diff [bounds $shapes $active]
+    set diff_top [lindex $diff 3]
+    set left [bounds $shapes {metal2 via1} "expr {\$x2 < 0 && \$y2 <= $diff_top}"]
+    set right [bounds $shapes {metal2 via1} "expr {\$x1 > 0 && \$y2 <= $diff_top}"]
+    set gate [bounds $shapes {metal2 via1} "expr {\$y1 >= $diff_top}"]
+    set pad_left [bounds $shapes {metal1} [format {expr {$x2 <= 0 && $y2 < %s}} [lindex $gate 1]]]
+    set pad_right [bounds $shapes {metal1} [format {expr {$x1 >= 0 && $y2 < %s}} [lindex $gate 1]]]
+    set well [bounds $shapes {nwell}]
+    set cells($key) [list $cell $outline $left $right $gate $pad_left $pad_right $well]
+    return $cells($key)
+}
+
+# Collect slot geometry, relative to the slot's own origin
+set slot_info {}
+foreach {row type slots} $rows {
+    foreach slot $slots {
+        if {[regexp {^([np])tap(:(\w+))?$} $slot -> tap_type - net]} {
+            if {$net eq ""} { set net [expr {$tap_type eq "n" ? "vdd" : "vss"}] }
+            dict set slot_info $row/$slot width 1.0
+        } elseif {$slot ne ""} {
+            lassign [part_size $slot] dtype w l
+            set info [device_cell $dtype $w $l]
+            lassign [lindex $info 1] x1 y1 x2 y2
+            dict set slot_info $row/$slot width [expr {$x2 - $x1}]
+        }
+    }
+}
+
+addpath $out_dir
+load comparator
+units microns
+snap internal
+box values 0 0 0 0
+
+# Lay out each row's slots in x, keeping track of well groups
+proc slot_well {slot} {
+    global device
+    if {[regexp {^ntap(:(\w+))?$} $slot -> - net]} {
+        return [expr {$net eq "" ? "vdd" : $net}]
+    }
+    if {[string match ptap* $slot]} { return "" }
+    lassign [part_size $slot] type w l d g s b
+    return [expr {$type eq "p" ? $b : ""}]
+}
+
+set placed {}
+foreach {row type slots} $rows {
+    set x 0
+    set previous ""
+    set xs {}
+    foreach slot $slots {
+        set well [slot_well $slot]
+        if {$xs ne "" && $type eq "p" && $well ne $previous} {
+            set x [expr {$x + $well_gap}]
+        }
+        if {[string match ?tap* $slot]} {
+            set width 1.0
+        } else {
+            set width [lindex [dict get $slot_info $row/$slot width] 0]
+        }
+        lappend xs [list $slot $x $width $well]
+        set x [expr {$x + $width + $device_gap}]
+        set previous $well
+    }
+    set total [expr {$x - $device_gap}]
+    set centred {}
+    foreach item $xs {
+        lassign $item slot x width well
+        lappend centred [list $slot [expr {$x - $total / 2.0}] $width $well]
+    }
+    dict set placed $row $centred
+}
+
+# Collect terminals: each gate goes up to its row's gate channel, each
+# diffusion terminal down to its row's diffusion channel
+set stubs {}
+set row_names {}
+foreach {row type slots} $rows { lappend row_names $row }
+set channels {}
+foreach row $row_names { lappend channels gate_$row diff_$row }
+
+set row_shapes {}
+foreach row $row_names {
+    set top 0
+    set items {}
+    foreach item [dict get $placed $row] {
+        lassign $item slot x width well
+        set centre [expr {$x + $width / 2.0}]
+        if {[regexp {^([np])tap(:(\w+))?$} $slot -> tap_type - net]} {
+            if {$net eq ""} { set net [expr {$tap_type eq "n" ? "vdd" : "vss"}] }
+            lappend items [list tap $slot $centre $tap_type $net]
+            set top [expr {max($top, 0.6)}]
+            continue
+        }
+        lassign [part_size $slot] type w l d g s b
+        set info [device_cell $type $w $l]
+        lassign $info cell outline left right gate
+        set origin [expr {$centre - ([lindex $outline 0] + [lindex $outline 2]) / 2.0}]
+        set lift [expr {-[lindex $outline 1]}]
+        set top [expr {max($top, [lindex $outline 3] + $lift)}]
+        lappend items [list device $slot $origin $lift $info $d $g $s $centre]
+    }
+    dict set row_shapes $row [list $top $items]
+}
+
+# Stack channels and rows from the top down, once track counts are known.
+# First gather the stub x positions per channel and net.
+foreach row $row_names {
+    lassign [dict get $row_shapes $row] top items
+    foreach item $items {
+        if {[lindex $item 0] eq "tap"} {
+            lassign $item - slot centre tap_type net
+            lappend netx(diff_$row|$net) $centre
+            continue
+        }
+        lassign $item - slot origin lift info d g s centre
+        lassign $info cell outline left right gate
+        set xl [expr {$origin + ([lindex $left 0] + [lindex $left 2]) / 2.0}]
+        set xr [expr {$origin + ([lindex $right 0] + [lindex $right 2]) / 2.0}]
+        set xg [expr {$origin + ([lindex $gate 0] + [lindex $gate 2]) / 2.0}]
+        # mirror the right half so that both halves face the centre line alike
+        if {$centre > 0.01} { lassign [list $s $d] d s }
+        lappend netx(diff_$row|$d) $xl
+        lappend netx(diff_$row|$s) $xr
+        lappend netx(gate_$row|$g) $xg
+    }
+}
+
+# Choose a metal4 trunk for every net that spans channels
+set net_channels {}
+foreach key [array names netx] {
+    lassign [split $key |] channel net
+    dict lappend net_channels $net [lsearch -exact $channels $channel]
+}
+set trunks {}
+set taken {}
+foreach net [lsort [dict keys $net_channels]] {
+    set indices [lsort -integer [dict get $net_channels $net]]
+    if {[llength $indices] < 2} continue
+    set low [lindex $indices 0]
+    set high [lindex $indices end]
+    set xs {}
+    foreach channel $channels {
+        if {[info exists netx($channel|$net)]} { lappend xs {*}$netx($channel|$net) }
+    }
+    set xs [lsort -real $xs]
+    set wanted [lindex $xs [expr {[llength $xs] / 2}]]
+    set candidates [lsort -real -command [list apply {{w a b} {
+        expr {abs($a - $w) < abs($b - $w) ? -1 : (abs($a - $w) > abs($b - $w) ? 1 : 0)}
+    }} $wanted] $xs]
+    for {set step 1} {$step < 400} {incr step} {
+        lappend candidates [expr {$wanted + $step * 0.05}] [expr {$wanted - $step * 0.05}]
+    }
+    foreach x $candidates {
+        set clash 0
+        foreach {other ox olow ohigh} $taken {
+            if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < $trunk_pitch} {
+                set clash 1
+                break
+            }
+        }
+        if {!$clash} break
+    }
+    lappend taken $net $x $low $high
+    dict set trunks $net $x
+}
+
+# Pack the horizontal metal3 tracks of each channel, left edge first
+set tracks {}
+foreach channel $channels {
+    set spans {}
+    foreach key [lsort [array names netx $channel|*]] {
+        set xs $netx($key)
+        set net [lindex [split $key |] 1]
+        if 1 {
+            if {[dict exists $trunks $net]} { lappend xs [dict get $trunks $net] }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            if {$x2 - $x1 < 0.8} {
+                set mid [expr {($x1 + $x2) / 2.0}]
+                set x1 [expr {$mid - 0.4}]
+                set x2 [expr {$mid + 0.4}]
+            }
+            lappend spans [list $net $x1 $x2]
+        }
+    }
+    set spans [lsort -real -index 1 $spans]
+    set ends {}
+    set assigned {}
+    foreach span $spans {
+        lassign $span net x1 x2
+        set index -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] + 0.3 < $x1} { set index $i; break }
+        }
+        if {$index < 0} { set index [llength $ends]; lappend ends $x2 } else { lset ends $index $x2 }
+        lappend assigned [list $net $index $x1 $x2]
+    }
+    dict set tracks $channel [list [llength $ends] $assigned]
+}
+
+# Assign y, top down: gate channel, row, diffusion channel
+set y 0
+set track_y {}
+set row_y {}
+foreach row $row_names {
+    lassign [dict get $tracks gate_$row] count assigned
+    # gate channel: track 0 nearest the row
+    set base [expr {$y - ($count - 1) * $track_pitch}]
+    foreach t $assigned {
+        lassign $t net index x1 x2
+        dict set track_y gate_$row $net [list [expr {$base + $index * $track_pitch}] $x1 $x2]
+    }
+    set y [expr {$base - $channel_clearance}]
+    lassign [dict get $row_shapes $row] top items
+    set bottom [expr {$y - $top}]
+    dict set row_y $row $bottom
+    set y [expr {$bottom - $channel_clearance}]
+    lassign [dict get $tracks diff_$row] count assigned
+    foreach t $assigned {
+        lassign $t net index x1 x2
+        dict set track_y diff_$row $net [list [expr {$y - $index * $track_pitch}] $x1 $x2]
+    }
+    set y [expr {$y - ($count - 1) * $track_pitch - $channel_gap}]
+}
+
+# Draw the tracks
+dict for {channel nets} $track_y {
+    dict for {net t} $nets {
+        lassign $t ty x1 x2
+        draw metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+    }
+}
+
+# Draw a vertical metal2 stub with a via2 onto its track
+proc stub {channel net x y_from} {
+    global track_y
+    set ty [lindex [dict get $track_y $channel $net] 0]
+    if {$ty < $y_from} {
+        draw metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $y_from
+    } else {
+        draw metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$ty + 0.15}]
+    }
+    draw via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+}
+
+# Place devices and taps, with their stubs and wells
+foreach {row type slots} $rows {
+    set bottom [dict get $row_y $row]
+    lassign [dict get $row_shapes $row] top items
+    set well_boxes {}
+    foreach item $items {
+        if {[lindex $item 0] eq "tap"} {
+            lassign $item - slot centre tap_type net
+            set diff [expr {$tap_type eq "n" ? "nsd" : "psd"}]
+            set contact [expr {$tap_type eq "n" ? "nsc" : "psc"}]
+            set y0 [expr {$bottom + 0.1}]
+            draw $diff [expr {$centre - 0.5}] $y0 [expr {$centre + 0.5}] [expr {$y0 + 0.42}]
+            draw $contact [expr {$centre - 0.4}] [expr {$y0 + 0.13}] [expr {$centre + 0.4}] [expr {$y0 + 0.29}]
+            draw metal1 [expr {$centre - 0.45}] [expr {$y0 + 0.06}] [expr {$centre + 0.45}] [expr {$y0 + 0.36}]
+            draw via1 [expr {$centre - 0.1}] [expr {$y0 + 0.11}] [expr {$centre + 0.1}] [expr {$y0 + 0.31}]
+            draw metal2 [expr {$centre - 0.1}] [expr {$y0 + 0.06}] [expr {$centre + 0.1}] [expr {$y0 + 0.36}]
+            stub diff_$row $net $centre [expr {$y0 + 0.2}]
+            if {$tap_type eq "n"} {
+                lappend well_boxes $net [expr {$centre - 0.75}] [expr {$y0 - 0.31}] [expr {$centre + 0.75}] [expr {$y0 + 0.73}]
+            }
+            continue
+        }
+        lassign $item - slot origin lift info d g s centre
+        lassign $info cell outline left right gate pad_left pad_right well
+        set oy [expr {$bottom + $lift}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [on_grid $origin] [on_grid $oy]
+        if {$centre > 0.01} { lassign [list $s $d] d s }
+
+        # stubs from the diffusion terminals down and the gate up
+        foreach shape [list $left $right] net [list $d $s] pad [list $pad_left $pad_right] {
+            lassign $shape x1 y1 x2 y2
+            set x [expr {$origin + ($x1 + $x2) / 2.0}]
+            stub diff_$row $net $x [expr {$oy + $y1 + 0.1}]
+            # lengthen a small drain or source pad to the metal1 minimum area
+            lassign $pad px1 py1 px2 py2
+            if {($px2 - $px1) * ($py2 - $py1) < 0.095} {
+                draw metal1 [expr {$origin + $px1}] [expr {$oy + $py1 - 0.12}] [expr {$origin + $px2}] [expr {$oy + $py2}]
+            }
+        }
+        lassign $gate x1 y1 x2 y2
+        stub gate_$row $g [expr {$origin + ($x1 + $x2) / 2.0}] [expr {$oy + $y2 - 0.1}]
+        if {$type eq "p"} {
+            lassign $well wx1 wy1 wx2 wy2
+            lappend well_boxes [slot_well $slot] [expr {$origin + $wx1}] [expr {$oy + $wy1}] \
+                [expr {$origin + $wx2}] [expr {$oy + $wy2}]
+        }
+    }
+
+    # one well rectangle for each run of slots on the same bulk net
+    set runs {}
+    foreach {net x1 y1 x2 y2} $well_boxes {
+        if {[llength $runs] && [lindex $runs end 0] eq $net} {
+            lassign [lindex $runs end] - a b c e
+            lset runs end [list $net [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($e,$y2)}]]
+        } else {
+            lappend runs [list $net $x1 $y1 $x2 $y2]
+        }
+    }
+    foreach run $runs {
+        lassign $run net x1 y1 x2 y2
+        draw nwell $x1 $y1 $x2 $y2
+    }
+}
+
+# Draw the trunks with a via3 at each of their tracks
+dict for {net x} $trunks {
+    set ys {}
+    dict for {channel nets} $track_y {
+        if {[dict exists $nets $net]} { lappend ys [lindex [dict get $nets $net] 0] }
+    }
+    set ys [lsort -real $ys]
+    draw metal4 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+    foreach ty $ys {
+        draw via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    }
+}
+
+# Label the ports on their tracks
+set index 1
+foreach net $ports {
+    set found ""
+    foreach channel $channels {
+        if {[dict exists $track_y $channel $net]} { set found [dict get $track_y $channel $net]; break }
+    }
+    if {$found eq ""} { error "port $net has no track" }
+    lassign $found ty x1 x2
+    set x [expr {($x1 + $x2) / 2.0}]
+    box values [on_grid [expr {$x - 0.1}]] [on_grid [expr {$ty - 0.1}]] [on_grid [expr {$x + 0.1}]] [on_grid [expr {$ty + 0.1}]]
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+# Check and write
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "comparator: %.2f x %.2f um, %.1f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+drc catchup
+drc check
+drc catchup
+set errors [drc list count total]
+puts "comparator: $errors Magic DRC errors"
+foreach {why boxes} [drc listall why] {
+    puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
+}
+if {$errors == 0} {
+    gds write $out_dir/comparator.gds
+    puts "comparator: wrote $out_dir/comparator.gds"
+}
+quit -noprompt
