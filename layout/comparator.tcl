@@ -93,6 +93,30 @@ foreach side {p n} own {intp intn} other {intn intp} {
 set ports {inp inn clk outp outn cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6
     fp0 fp1 fp2 fn0 fn1 fn2 vdd vss}
 
+# Extra metal3 on one track of a net, to even out the extracted load of a
+# mirror pair: net, channel, length in um
+set balance {}
+
+# Mirror pairs that cross the centre line, the most sensitive first
+set crossing_order {latchp latchn intp intn}
+
+# Common nets: each is its own mirror image, with a span symmetric about the centre line
+set common_nets {vdd vss tail reset clk}
+set guard_net vdd
+
+# Nets that switch at the start of a decision
+set clock_nets {reset clk}
+
+# Nets that keep a free track on either side
+set sensitive_nets {intp intn latchp latchn}
+set sensitive_clearance 1.2
+
+# Nets that keep a free track on either side outside a nest as well
+set spaced_nets [concat $sensitive_nets tail]
+
+# Channels where a nested pair of equal reach puts its second net nearer the row
+set swapped_channels {gate_latch_p diff_latch_p gate_out_p diff_out_p}
+
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 # Grid and rules (um)
@@ -119,8 +143,17 @@ foreach {name type w l d g s b} $devices {
     set device($name) [list $type $w $l $d $g $s $b]
 }
 
-# Build mirror partners: each balance copy faces the device it balances
+# Mirror partners: each balance copy faces the device it balances, and the
+# latch devices of one side face those of the other
+set latch_partners {
+    xcrossp xcrossn xholdp xholdn xreslp xresln xresip xresin xsensepp xsensenp
+    xsensepn xsensenn xoutpp1 xoutnp1 xoutpp2 xoutnp2 xoutpn1 xoutnn1 xoutpn2 xoutnn2
+    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2
+}
 proc partner {slot} {
+    global latch_partners
+    set index [lsearch -exact $latch_partners $slot]
+    if {$index >= 0} { return [lindex $latch_partners [expr {$index ^ 1}]] }
     if {[regexp {^xc([pn])([0-9])$} $slot -> side k]} { return xlc$side$k }
     if {[regexp {^xlc([pn])([0-9])$} $slot -> side k]} { return xc$side$k }
     if {[regexp {^xsc([pn])([0-9])$} $slot -> side k]} { return xbc$side$k }
@@ -142,35 +175,32 @@ proc mirrored_row {left centre} {
     return [concat $left $centre $right]
 }
 
-# Place rows, top to bottom
+# Trim rows: the trims of inp and the balance copies of inn's trims on the
+# left, their mirror images on the right, each switch below its trim
 set coarse_left {ntap}
 set switch_left {ptap}
 for {set k 6} {$k >= 0} {incr k -1} {
-    if {$k % 2 == 0} {
-        lappend coarse_left xcp$k xlcn$k
-        lappend switch_left xscp$k xbcn$k
-    } else {
-        lappend coarse_left xcn$k xlcp$k
-        lappend switch_left xscn$k xbcp$k
-    }
-    if {$k == 3} {
+    lappend coarse_left xcp$k xlcn$k
+    lappend switch_left xscp$k xbcn$k
+    if {$k == 4} {
         lappend coarse_left ntap
         lappend switch_left ptap
     }
 }
 lappend coarse_left ntap
-lappend switch_left xsfp0 xbfn0 xsfp1 xbfn1 xsfp2 xbfn2
-set fine_left {ntap xfp0a xlfn0/1 xfp1a xlfn1/1 xfp2a xlfn2/1 xfp2b xlfn2/2 ntap
-    xfn1b xlfp1/2 xfn2c xlfp2/3 xfn2d xlfp2/4 ntap}
+lappend switch_left ptap xsfp0 xbfn0 xsfp1 xbfn1 xsfp2 xbfn2
+set fine_left {ntap xfp0a xlfn0/1 xfp1a xlfn1/1 xfp1b xlfn1/2 ntap
+    xfp2a xlfn2/1 xfp2b xlfn2/2 xfp2c xlfn2/3 xfp2d xlfn2/4 ntap}
 
+# Rows, top to bottom
 set rows [list \
-    latch_p p [list ntap xoutpp2 xoutpp1 xsensepp xclkp ntap:tail xcrossp ntap:tail xcrossn ntap:tail \
-                   xsensenp xoutnp1 xoutnp2 xtail ntap] \
     fine p [mirrored_row $fine_left {dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2}] \
-    coarse p [mirrored_row $coarse_left {dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2}] \
+    coarse p [mirrored_row $coarse_left {xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2}] \
     switch n [mirrored_row $switch_left {ptap}] \
-    latch_n n [list ptap xoutpn1 xoutpn2 xsensepn xholdp xreslp xresip ptap xclkn xresin xresln \
-                   xholdn xsensenn xoutnn1 xoutnn2 ptap]]
+    latch_n n [mirrored_row {ptap xsensepn xresip xreslp xholdp} {ptap}] \
+    latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
+    out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
+    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]
 
 # Split devices into equal parts
 foreach {row type slots} $rows {
@@ -375,17 +405,55 @@ foreach row $row_names {
     }
 }
 
-# Choose a metal4 trunk for every net that spans channels
+# Find each net's mirror image: the net whose stubs lie at the negated x in
+# every channel. Mirror pairs get mirrored trunks and share a track.
+proc signature {net sign} {
+    global netx channels
+    set parts {}
+    foreach channel $channels {
+        if {![info exists netx($channel|$net)]} continue
+        set xs {}
+        foreach x $netx($channel|$net) { lappend xs [format %.3f [expr {$sign * $x + 0.0}]] }
+        lappend parts $channel:[join [lsort -real $xs] ,]
+    }
+    return [join $parts ";"]
+}
+set nets {}
+foreach key [array names netx] { dict set nets [lindex [split $key |] 1] 1 }
+set nets [lsort [dict keys $nets]]
+set by_signature {}
+foreach net $nets { dict set by_signature [signature $net 1] $net }
+set mirror {}
+foreach {net image} $crossing_order {
+    dict set mirror $net $image
+    dict set mirror $image $net
+}
+foreach net $nets {
+    set image [signature $net -1]
+    if {[dict exists $by_signature $image]} { dict set mirror $net [dict get $by_signature $image] }
+}
+
+# Choose metal4 trunks for nets that span channels
 set net_channels {}
 foreach key [array names netx] {
     lassign [split $key |] channel net
     dict lappend net_channels $net [lsearch -exact $channels $channel]
 }
+proc trunk_free {x low high clear} {
+    global taken
+    foreach {ox olow ohigh oclear} $taken {
+        if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < max($clear, $oclear)} { return 0 }
+    }
+    return 1
+}
 set trunks {}
 set taken {}
-foreach net [lsort [dict keys $net_channels]] {
+set trunk_order [concat $spaced_nets $common_nets $nets]
+foreach net $trunk_order {
+    if {[dict exists $trunks $net]} continue
     set indices [lsort -integer [dict get $net_channels $net]]
     if {[llength $indices] < 2} continue
+    set clear [expr {[lsearch -exact $spaced_nets $net] >= 0 ? $sensitive_clearance : $trunk_pitch}]
     set low [lindex $indices 0]
     set high [lindex $indices end]
     set xs {}
@@ -393,59 +461,234 @@ foreach net [lsort [dict keys $net_channels]] {
         if {[info exists netx($channel|$net)]} { lappend xs {*}$netx($channel|$net) }
     }
     set xs [lsort -real $xs]
-    set wanted [lindex $xs [expr {[llength $xs] / 2}]]
+    set image [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+    if {[lsearch -exact $common_nets $net] >= 0} { set image $net }
+    if {$image eq $net} {
+        # a net that is its own image: one trunk on the centre line, or two mirrored
+        set wanted 0.0
+        set candidates [list 0.0]
+        foreach x $xs { if {$x > 0} { lappend candidates $x } }
+    } elseif {[lsearch -exact $crossing_order $net] >= 0} {
+        # sensitive pairs keep their trunks near the centre line
+        set wanted [lindex [lsort -real -command [list apply {{a b} {
+            expr {abs($a) < abs($b) ? -1 : (abs($a) > abs($b) ? 1 : 0)}
+        }}] $xs] 0]
+        set candidates $xs
+    } else {
+        set wanted [lindex $xs [expr {[llength $xs] / 2}]]
+        set candidates $xs
+    }
     set candidates [lsort -real -command [list apply {{w a b} {
         expr {abs($a - $w) < abs($b - $w) ? -1 : (abs($a - $w) > abs($b - $w) ? 1 : 0)}
-    }} $wanted] $xs]
-    for {set step 1} {$step < 400} {incr step} {
+    }} $wanted] $candidates]
+    for {set step 1} {$step < 600} {incr step} {
         lappend candidates [expr {$wanted + $step * 0.05}] [expr {$wanted - $step * 0.05}]
     }
     foreach x $candidates {
-        set clash 0
-        foreach {other ox olow ohigh} $taken {
-            if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < $trunk_pitch} {
-                set clash 1
-                break
-            }
+        if {$image eq ""} {
+            set chosen [list $x]
+        } elseif {abs($x) < 0.001} {
+            if {$image ne $net} continue
+            set chosen [list 0.0]
+        } elseif {abs($x) < $trunk_pitch / 2.0} {
+            continue
+        } else {
+            set chosen [list $x [expr {-$x}]]
         }
-        if {!$clash} break
+        set free 1
+        foreach c $chosen { if {![trunk_free $c $low $high $clear]} { set free 0 } }
+        if {$free} break
     }
-    lappend taken $net $x $low $high
-    dict set trunks $net $x
+    foreach c $chosen { lappend taken $c $low $high $clear }
+    if {$image eq "" || $image eq $net} {
+        dict set trunks $net $chosen
+    } else {
+        dict set trunks $net [list [lindex $chosen 0]]
+        dict set trunks $image [list [lindex $chosen 1]]
+    }
 }
 
-# Pack the horizontal metal3 tracks of each channel, left edge first
+# Pack the horizontal metal3 tracks of each channel. A net and its mirror
+# image share a track where their spans do not meet. Mirror pairs that cross
+# the centre line nest at the far side of the channel (B A A' B'), so that
+# each net of a pair has the image of the other's neighbours.
+proc fits {occupied index x1 x2} {
+    if {![dict exists $occupied $index]} { return 1 }
+    foreach {a b} [dict get $occupied $index] {
+        if {$x1 < $b + 0.3 && $a < $x2 + 0.3} { return 0 }
+    }
+    return 1
+}
+proc same {a b} { expr {abs($a - $b) < 0.004} }
 set tracks {}
 foreach channel $channels {
     set spans {}
     foreach key [lsort [array names netx $channel|*]] {
-        set xs $netx($key)
         set net [lindex [split $key |] 1]
-        if 1 {
-            if {[dict exists $trunks $net]} { lappend xs [dict get $trunks $net] }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-            if {$x2 - $x1 < 0.8} {
-                set mid [expr {($x1 + $x2) / 2.0}]
-                set x1 [expr {$mid - 0.4}]
-                set x2 [expr {$mid + 0.4}]
+        set xs $netx($key)
+        if {[dict exists $trunks $net]} { lappend xs {*}[dict get $trunks $net] }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        if {$x2 - $x1 < 0.8} {
+            set mid [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$mid - 0.4}]
+            set x2 [expr {$mid + 0.4}]
+        }
+        dict set spans $net [list $x1 $x2]
+    }
+
+    # Common nets and the named pairs get spans symmetric about the centre
+    # line: a pair that overlaps here takes one span for both nets.
+    foreach net [dict keys $spans] {
+        if {[lsearch -exact $common_nets $net] >= 0} {
+            lassign [dict get $spans $net] x1 x2
+            set m [expr {max(abs($x1), abs($x2))}]
+            dict set spans $net [list [expr {-$m}] $m]
+        }
+    }
+    set drawn_spans $spans
+    foreach {net image} $crossing_order {
+        if {![dict exists $spans $net] || ![dict exists $spans $image]} continue
+        lassign [dict get $spans $net] x1 x2
+        lassign [dict get $spans $image] y1 y2
+        if {$x2 + 0.3 < $y1 || $y2 + 0.3 < $x1} continue
+        set m [expr {max(abs($x1), abs($x2), abs($y1), abs($y2))}]
+        dict set spans $net [list [expr {-$m}] $m]
+        dict set spans $image [list [expr {-$m}] $m]
+    }
+
+    # mirror partners within this channel, named pairs first
+    set partner {}
+    set names [dict keys $spans]
+    foreach net [concat $crossing_order $names] {
+        if {![dict exists $spans $net] || [dict exists $partner $net]} continue
+        lassign [dict get $spans $net] x1 x2
+        set wanted [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+        foreach other [concat $wanted $names] {
+            if {$other eq "" || ![dict exists $spans $other] || [dict exists $partner $other]} continue
+            lassign [dict get $spans $other] y1 y2
+            if {[same $y1 [expr {-$x2}]] && [same $y2 [expr {-$x1}]]} {
+                dict set partner $net $other
+                dict set partner $other $net
+                break
             }
-            lappend spans [list $net $x1 $x2]
         }
     }
-    set spans [lsort -real -index 1 $spans]
-    set ends {}
+
+    # balance metal lengthens a track after the partners are known
+    foreach {net where length} $balance {
+        if {$where eq $channel && [dict exists $spans $net]} {
+            lassign [dict get $spans $net] x1 x2
+            dict set spans $net [list $x1 [expr {$x2 + $length}]]
+        }
+    }
+
+    # mirror pairs whose spans meet nest beside the row, the most sensitive innermost
+    set pairs {}
+    foreach net $crossing_order {
+        if {![dict exists $partner $net]} continue
+        set image [dict get $partner $net]
+        if {$image eq $net || [lsearch -exact $pairs $net] >= 0 || [lsearch -exact $pairs $image] >= 0} continue
+        lassign [dict get $spans $net] x1 x2
+        lassign [dict get $spans $image] y1 y2
+        if {$x2 + 0.3 < $y1 || $y2 + 0.3 < $x1} continue
+        # the net that reaches further out goes nearer the row, which in the
+        # two rows of the input pair alternates between intp and intn
+        lassign [dict get $drawn_spans $net] x1 x2
+        lassign [dict get $drawn_spans $image] y1 y2
+        if {$y2 - $y1 > $x2 - $x1 + 0.01} {
+            lassign [list $image $net] net image
+        } elseif {abs(($y2 - $y1) - ($x2 - $x1)) <= 0.01 && [lsearch -exact $swapped_channels $channel] >= 0} {
+            # pairs of equal reach alternate between rows instead
+            lassign [list $image $net] net image
+        }
+        lappend pairs $net $image
+    }
+    set nest {}
+    set outer_sensitive 0
+    foreach {net image} $pairs {
+        set blank [expr {[lsearch -exact $sensitive_nets $net] >= 0}]
+        if {$nest eq ""} {
+            set nest [expr {$blank ? [list $net "" $image] : [list $net $image]}]
+        } elseif {$blank || $outer_sensitive} {
+            set nest [concat [list $net ""] $nest [list "" $image]]
+        } else {
+            set nest [concat [list $net] $nest [list $image]]
+        }
+        set outer_sensitive $blank
+    }
+    set occupied {}
     set assigned {}
-    foreach span $spans {
-        lassign $span net x1 x2
-        set index -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.3 < $x1} { set index $i; break }
+    set count 0
+
+    # clock nets go nearest the row, so that their stubs stay clear of the nest
+    if {$nest ne ""} {
+        foreach net $clock_nets {
+            if {![dict exists $spans $net]} continue
+            dict set assigned $net $count
+            dict set occupied $count {-1e9 1e9}
+            incr count
         }
-        if {$index < 0} { set index [llength $ends]; lappend ends $x2 } else { lset ends $index $x2 }
-        lappend assigned [list $net $index $x1 $x2]
     }
-    dict set tracks $channel [list [llength $ends] $assigned]
+    if {$nest ne ""} {
+        # fence both sides with guard tracks of one net, so that the outer
+        # pair has the same neighbours on each side
+        set m 0
+        foreach net $nest {
+            if {$net ne ""} { foreach x [dict get $spans $net] { set m [expr {max($m, abs($x))}] } }
+        }
+        foreach x [dict get $trunks $guard_net] { set m [expr {max($m, abs($x) + 0.15)}] }
+        dict set spans guard [list [expr {-$m}] $m]
+        dict set spans guard/near [list [expr {-$m}] $m]
+        if {$outer_sensitive} { set nest [concat [list ""] $nest [list ""]] }
+        set nest [concat [list guard/near] $nest [list guard]]
+        foreach net $nest {
+            if {$net ne ""} { dict set assigned $net $count }
+            dict set occupied $count {-1e9 1e9}
+            incr count
+        }
+    }
+
+    # then the sensitive nets, then the rest from the left
+    set order [lsort -real -command [list apply {{spans a b} {
+        set d [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
+        expr {$d < 0 ? -1 : ($d > 0 ? 1 : [string compare $a $b])}
+    }} $spans] [dict keys $spans]]
+    set order [concat [lmap net $order { expr {[lsearch -exact $spaced_nets $net] >= 0 ? $net : [continue]} }] $order]
+    foreach net $order {
+        if {[dict exists $assigned $net]} continue
+        lassign [dict get $spans $net] x1 x2
+        set image [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
+        set together 0
+        if {$image ne "" && $image ne $net && ![dict exists $assigned $image]} {
+            lassign [dict get $spans $image] y1 y2
+            set together [expr {$x2 + 0.3 < $y1 || $y2 + 0.3 < $x1}]
+        }
+
+        # a sensitive net keeps the tracks on either side free along its span
+        set keep [expr {[lsearch -exact $spaced_nets $net] >= 0}]
+        for {set index 0} {1} {incr index} {
+            set ok 1
+            foreach i [expr {$keep ? [list [expr {$index - 1}] $index [expr {$index + 1}]] : $index}] {
+                if {![fits $occupied $i $x1 $x2]} { set ok 0 }
+                if {$together && ![fits $occupied $i $y1 $y2]} { set ok 0 }
+            }
+            if {$ok} break
+        }
+        foreach i [expr {$keep ? [list [expr {$index - 1}] $index [expr {$index + 1}]] : $index}] {
+            dict lappend occupied $i $x1 $x2
+            if {$together} { dict lappend occupied $i $y1 $y2 }
+        }
+        dict set assigned $net $index
+        if {$together} { dict set assigned $image $index }
+        set count [expr {max($count, $index + 1 + $keep)}]
+    }
+
+    set list {}
+    dict for {net index} $assigned {
+        lappend list [list $net $index {*}[dict get $spans $net]]
+    }
+    dict set tracks $channel [list $count $list]
 }
 
 # Assign y, top down: gate channel, row, diffusion channel
@@ -559,15 +802,21 @@ foreach {row type slots} $rows {
 }
 
 # Draw the trunks with a via3 at each of their tracks
-dict for {net x} $trunks {
+dict for {net xs} $trunks {
     set ys {}
-    dict for {channel nets} $track_y {
-        if {[dict exists $nets $net]} { lappend ys [lindex [dict get $nets $net] 0] }
+    dict for {channel on_channel} $track_y {
+        dict for {track_net t} $on_channel {
+            if {$track_net eq $net || ($net eq $guard_net && [string match guard* $track_net])} {
+                lappend ys [lindex $t 0]
+            }
+        }
     }
     set ys [lsort -real $ys]
-    draw metal4 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
-    foreach ty $ys {
-        draw via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    foreach x $xs {
+        draw metal4 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+        foreach ty $ys {
+            draw via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        }
     }
 }
 
