@@ -115,7 +115,7 @@ set sensitive_clearance 1.2
 set spaced_nets [concat $sensitive_nets tail]
 
 # Channels where a nested pair of equal reach puts its second net nearer the row
-set swapped_channels {gate_latch_p diff_latch_p gate_out_p diff_out_p}
+set swapped_channels {gate_latch_n diff_latch_n gate_out_p diff_out_p}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -178,17 +178,14 @@ proc mirrored_row {left centre} {
 # Trim rows: the trims of inp and the balance copies of inn's trims on the
 # left, their mirror images on the right, each switch below its trim
 set coarse_left {ntap}
-set switch_left {ptap}
+set switch_left {ptap xsfp0 xbfn0 xsfp1 xbfn1 xsfp2 xbfn2 ptap}
 for {set k 6} {$k >= 0} {incr k -1} {
     lappend coarse_left xcp$k xlcn$k
     lappend switch_left xscp$k xbcn$k
-    if {$k == 4} {
-        lappend coarse_left ntap
-        lappend switch_left ptap
-    }
+    if {$k == 4} { lappend coarse_left ntap }
 }
 lappend coarse_left ntap
-lappend switch_left ptap xsfp0 xbfn0 xsfp1 xbfn1 xsfp2 xbfn2
+lappend switch_left ptap xresip
 set fine_left {ntap xfp0a xlfn0/1 xfp1a xlfn1/1 xfp1b xlfn1/2 ntap
     xfp2a xlfn2/1 xfp2b xlfn2/2 xfp2c xlfn2/3 xfp2d xlfn2/4 ntap}
 
@@ -197,8 +194,8 @@ set rows [list \
     fine p [mirrored_row $fine_left {dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2}] \
     coarse p [mirrored_row $coarse_left {xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2}] \
     switch n [mirrored_row $switch_left {ptap}] \
-    latch_n n [mirrored_row {ptap xsensepn xresip xreslp xholdp} {ptap}] \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
+    latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
     out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
     out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]
 
@@ -490,7 +487,7 @@ foreach net $trunk_order {
         } elseif {abs($x) < 0.001} {
             if {$image ne $net} continue
             set chosen [list 0.0]
-        } elseif {abs($x) < $trunk_pitch / 2.0} {
+        } elseif {abs($x) < $clear / 2.0 + 0.4} {
             continue
         } else {
             set chosen [list $x [expr {-$x}]]
