@@ -75,19 +75,46 @@ set devices {
     xlfn0    p 0.15  0.7   loadfn0  vdd      vdd      vdd
     xlfn1    p 0.3   0.7   loadfn1  vdd      vdd      vdd
     xlfn2    p 0.6   0.7   loadfn2  vdd      vdd      vdd
-}
-
-# Switches: all minimum NMOS, drain on an integration node
-set switch_size {0.15 0.13}
-foreach side {p n} own {intp intn} other {intn intp} {
-    for {set k 0} {$k < 7} {incr k} {
-        lappend devices xsc$side$k n {*}$switch_size $own c$side$k coarse$side$k vss
-        lappend devices xbc$side$k n {*}$switch_size $other c$side$k loadc$side$k vss
-    }
-    for {set k 0} {$k < 3} {incr k} {
-        lappend devices xsf$side$k n {*}$switch_size $own f$side$k fine$side$k vss
-        lappend devices xbf$side$k n {*}$switch_size $other f$side$k loadf$side$k vss
-    }
+    xscp0    n 0.15  0.13  intp     cp0      coarsep0 vss
+    xscp1    n 0.15  0.13  intp     cp1      coarsep1 vss
+    xscp2    n 0.15  0.13  intp     cp2      coarsep2 vss
+    xscp3    n 0.15  0.13  intp     cp3      coarsep3 vss
+    xscp4    n 0.15  0.13  intp     cp4      coarsep4 vss
+    xscp5    n 0.15  0.13  intp     cp5      coarsep5 vss
+    xscp6    n 0.15  0.13  intp     cp6      coarsep6 vss
+    xbcp0    n 0.15  0.13  intn     cp0      loadcp0  vss
+    xbcp1    n 0.15  0.13  intn     cp1      loadcp1  vss
+    xbcp2    n 0.15  0.13  intn     cp2      loadcp2  vss
+    xbcp3    n 0.15  0.13  intn     cp3      loadcp3  vss
+    xbcp4    n 0.15  0.13  intn     cp4      loadcp4  vss
+    xbcp5    n 0.15  0.13  intn     cp5      loadcp5  vss
+    xbcp6    n 0.15  0.13  intn     cp6      loadcp6  vss
+    xsfp0    n 0.15  0.13  intp     fp0      finep0   vss
+    xsfp1    n 0.15  0.13  intp     fp1      finep1   vss
+    xsfp2    n 0.15  0.13  intp     fp2      finep2   vss
+    xbfp0    n 0.15  0.13  intn     fp0      loadfp0   vss
+    xbfp1    n 0.15  0.13  intn     fp1      loadfp1   vss
+    xbfp2    n 0.15  0.13  intn     fp2      loadfp2   vss
+    xscn0    n 0.15  0.13  intn     cn0      coarsen0 vss
+    xscn1    n 0.15  0.13  intn     cn1      coarsen1 vss
+    xscn2    n 0.15  0.13  intn     cn2      coarsen2 vss
+    xscn3    n 0.15  0.13  intn     cn3      coarsen3 vss
+    xscn4    n 0.15  0.13  intn     cn4      coarsen4 vss
+    xscn5    n 0.15  0.13  intn     cn5      coarsen5 vss
+    xscn6    n 0.15  0.13  intn     cn6      coarsen6 vss
+    xbcn0    n 0.15  0.13  intp     cn0      loadcn0  vss
+    xbcn1    n 0.15  0.13  intp     cn1      loadcn1  vss
+    xbcn2    n 0.15  0.13  intp     cn2      loadcn2  vss
+    xbcn3    n 0.15  0.13  intp     cn3      loadcn3  vss
+    xbcn4    n 0.15  0.13  intp     cn4      loadcn4  vss
+    xbcn5    n 0.15  0.13  intp     cn5      loadcn5  vss
+    xbcn6    n 0.15  0.13  intp     cn6      loadcn6  vss
+    xsfn0    n 0.15  0.13  intn     fn0      finen0   vss
+    xsfn1    n 0.15  0.13  intn     fn1      finen1   vss
+    xsfn2    n 0.15  0.13  intn     fn2      finen2   vss
+    xbfn0    n 0.15  0.13  intp     fn0      loadfn0   vss
+    xbfn1    n 0.15  0.13  intp     fn1      loadfn1   vss
+    xbfn2    n 0.15  0.13  intp     fn2      loadfn2   vss
 }
 
 set ports {inp inn clk outp outn cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6
@@ -99,6 +126,9 @@ set balance {}
 
 # Mirror pairs that cross the centre line, the most sensitive first
 set crossing_order {latchp latchn intp intn}
+
+# Other pairs that get mirrored trunks
+set mirror_pairs {inp inn outp outn latchpb latchnb}
 
 # Common nets: each is its own mirror image, with a span symmetric about the centre line
 set common_nets {vdd vss tail reset clk}
@@ -112,7 +142,7 @@ set sensitive_nets {intp intn latchp latchn}
 set sensitive_clearance 1.2
 
 # Nets that keep a free track on either side outside a nest as well
-set spaced_nets [concat $sensitive_nets tail]
+set spaced_nets [concat $sensitive_nets tail inp inn]
 
 # Channels where a nested pair of equal reach puts its second net nearer the row
 set swapped_channels {gate_latch_n diff_latch_n gate_out_p diff_out_p}
@@ -421,7 +451,7 @@ set nets [lsort [dict keys $nets]]
 set by_signature {}
 foreach net $nets { dict set by_signature [signature $net 1] $net }
 set mirror {}
-foreach {net image} $crossing_order {
+foreach {net image} [concat $crossing_order $mirror_pairs] {
     dict set mirror $net $image
     dict set mirror $image $net
 }
@@ -465,7 +495,7 @@ foreach net $trunk_order {
         set wanted 0.0
         set candidates [list 0.0]
         foreach x $xs { if {$x > 0} { lappend candidates $x } }
-    } elseif {[lsearch -exact $crossing_order $net] >= 0} {
+    } elseif {$image ne ""} {
         # sensitive pairs keep their trunks near the centre line
         set wanted [lindex [lsort -real -command [list apply {{a b} {
             expr {abs($a) < abs($b) ? -1 : (abs($a) > abs($b) ? 1 : 0)}
