@@ -191,12 +191,23 @@ proc partner {slot} {
     if {[regexp {^xsf([pn])([0-9])$} $slot -> side k]} { return xbf$side$k }
     if {[regexp {^xbf([pn])([0-9])$} $slot -> side k]} { return xsf$side$k }
     if {[regexp {^xf([pn])([0-9])([a-d])$} $slot -> side k unit]} {
-        return xlf$side$k/[expr {[scan $unit %c] - 96}]
+        return [fine_copy $side $k $unit]
+    }
+    if {[regexp {^xlf([pn])([0-9])([a-d])$} $slot -> side k unit]} {
+        return xf$side$k$unit
     }
     if {[regexp {^xlf([pn])([0-9])/([1-4])$} $slot -> side k unit]} {
         return xf$side$k[format %c [expr {$unit + 96}]]
     }
     return $slot
+}
+
+# The balance copy of a fine unit is a device of its own, or a part of one
+# copy as wide as the whole group
+proc fine_copy {side k unit} {
+    global device
+    if {[info exists device(xlf$side$k$unit)]} { return xlf$side$k$unit }
+    return xlf$side$k/[expr {[scan $unit %c] - 96}]
 }
 
 proc mirrored_row {left centre} {
@@ -216,18 +227,36 @@ for {set k 6} {$k >= 0} {incr k -1} {
 }
 lappend coarse_left ntap
 lappend switch_left ptap xresip
-set fine_left {ntap xfp0a xlfn0/1 xfp1a xlfn1/1 xfp1b xlfn1/2 ntap
-    xfp2a xlfn2/1 xfp2b xlfn2/2 xfp2c xlfn2/3 xfp2d xlfn2/4 ntap}
+set fine_units {}
+set fine_copies {}
+foreach {k unit} {0 a 1 a 1 b 2 a 2 b 2 c 2 d} {
+    lappend fine_units xfp$k$unit
+    lappend fine_copies [fine_copy n $k $unit]
+}
 
-# Rows, top to bottom
-set rows [list \
-    fine p [mirrored_row $fine_left {dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2}] \
+# Rows, top to bottom. Long fine units take a row of their own with their
+# copies mirrored; short ones share a row with the copies of the other side.
+set fine_pair {dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2}
+if {[lindex $device(xfp0a) 2] > 1.5} {
+    set fine_rows [list \
+        fine_b p [mirrored_row [concat ntap [lrange $fine_copies 0 2] ntap [lrange $fine_copies 3 end] ntap] {}] \
+        fine p [mirrored_row [concat ntap [lrange $fine_units 0 2] ntap [lrange $fine_units 3 end] ntap] $fine_pair]]
+} else {
+    set fine_left {ntap}
+    foreach unit $fine_units copy $fine_copies {
+        lappend fine_left $unit $copy
+        if {$unit eq "xfp1b"} { lappend fine_left ntap }
+    }
+    lappend fine_left ntap
+    set fine_rows [list fine p [mirrored_row $fine_left $fine_pair]]
+}
+set rows [concat $fine_rows [list \
     coarse p [mirrored_row $coarse_left {xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2}] \
     switch n [mirrored_row $switch_left {ptap}] \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
     latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
     out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
-    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]
+    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]]
 
 # Split devices into equal parts
 foreach {row type slots} $rows {
@@ -288,19 +317,20 @@ proc bounds {shapes layers {test {}}} {
     return $box
 }
 
-proc device_cell {type w l} {
+# The gate contact sits higher than the kit's default, whose metal comes
+# within 0.18 um of a narrow device's drain metal; a raised contact lets two
+# devices that share a drain stagger their gate contacts.
+proc device_cell {type w l {raised 0}} {
     global cells out_dir
-    set key $type/$w/$l
+    set key $type/$w/$l/$raised
     if {[info exists cells($key)]} { return $cells($key) }
     set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-    # Move the gate contact away from the diffusion: at the kit's default the
-    # contact's metal sits under 0.18 um from a narrow device's drain metal.
+    set contact [expr {$raised ? 0.95 : 0.40}]
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 m 1 guard 0 \
-        topc 1 botc 0 gate_to_polycont 0.40 doports 0]
+        topc 1 botc 0 gate_to_polycont $contact doports 0]
     load $cell
     save $out_dir/$cell.mag
     set shapes [read_mag $out_dir/$cell.mag]
-    set metal_layers {metal1 via1 metal2}
     set active {pdiff ndiff pdiffc ndiffc pmos nmos}
     set all {pdiff ndiff pdiffc ndiffc pmos nmos poly polycont metal1 via1 metal2}
     set outline [bounds $shapes $all]
@@ -316,18 +346,36 @@ proc device_cell {type w l} {
     return $cells($key)
 }
 
-# Collect slot geometry, relative to the slot's own origin
-set slot_info {}
+# Two devices joined by + share their middle diffusion
+proc joined {slot} { return [split $slot +] }
+
+proc slot_width {slot} {
+    if {[string match ?tap* $slot]} { return 1.0 }
+    set width 0
+    set members [joined $slot]
+    foreach part $members {
+        lassign [part_size $part] type w l
+        lassign [lindex [device_cell $type $w $l] 1] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1}]
+    }
+    if {[llength $members] == 2} {
+        lassign [part_size [lindex $members 0]] type w l
+        lassign [device_cell $type $w $l] - outline left right
+        set width [expr {$width - ($x2 - $x1) + 2 * [stripe_offset $right]}]
+    }
+    return $width
+}
+
+proc stripe_offset {box} { expr {([lindex $box 0] + [lindex $box 2]) / 2.0} }
+
 foreach {row type slots} $rows {
     foreach slot $slots {
-        if {[regexp {^([np])tap(:(\w+))?$} $slot -> tap_type - net]} {
-            if {$net eq ""} { set net [expr {$tap_type eq "n" ? "vdd" : "vss"}] }
-            dict set slot_info $row/$slot width 1.0
-        } elseif {$slot ne ""} {
-            lassign [part_size $slot] dtype w l
-            set info [device_cell $dtype $w $l]
-            lassign [lindex $info 1] x1 y1 x2 y2
-            dict set slot_info $row/$slot width [expr {$x2 - $x1}]
+        if {[string match ?tap* $slot]} continue
+        set members [joined $slot]
+        foreach part $members {
+            lassign [part_size $part] type w l
+            device_cell $type $w $l
+            if {[llength $members] == 2} { device_cell $type $w $l 1 }
         }
     }
 }
@@ -345,7 +393,7 @@ proc slot_well {slot} {
         return [expr {$net eq "" ? "vdd" : $net}]
     }
     if {[string match ptap* $slot]} { return "" }
-    lassign [part_size $slot] type w l d g s b
+    lassign [part_size [lindex [joined $slot] 0]] type w l d g s b
     return [expr {$type eq "p" ? $b : ""}]
 }
 
@@ -359,11 +407,8 @@ foreach {row type slots} $rows {
         if {$xs ne "" && $type eq "p" && $well ne $previous} {
             set x [expr {$x + $well_gap}]
         }
-        if {[string match ?tap* $slot]} {
-            set width 1.0
-        } else {
-            set width [lindex [dict get $slot_info $row/$slot width] 0]
-        }
+        # a slot is as wide as its mirror image, so that the halves stay mirrored
+        set width [expr {max([slot_width $slot], [slot_width [partner $slot]])}]
         lappend xs [list $slot $x $width $well]
         set x [expr {$x + $width + $device_gap}]
         set previous $well
@@ -398,13 +443,58 @@ foreach row $row_names {
             set top [expr {max($top, 0.6)}]
             continue
         }
-        lassign [part_size $slot] type w l d g s b
-        set info [device_cell $type $w $l]
-        lassign $info cell outline left right gate
-        set origin [expr {$centre - ([lindex $outline 0] + [lindex $outline 2]) / 2.0}]
-        set lift [expr {-[lindex $outline 1]}]
-        set top [expr {max($top, [lindex $outline 3] + $lift)}]
-        lappend items [list device $slot $origin $lift $info $d $g $s $centre]
+        # place each device and list its terminals, x absolute and y from the row bottom
+        set members [joined $slot]
+        set placements {}
+        set terminals {}
+        if {[llength $members] == 1} {
+            lassign [part_size $slot] type w l d g s b
+            lassign [device_cell $type $w $l] cell outline left right gate pad_left pad_right well
+            set origin [expr {$centre - ([lindex $outline 0] + [lindex $outline 2]) / 2.0}]
+            set lift [expr {-[lindex $outline 1]}]
+            # mirror the right half so that both halves face the centre line alike
+            if {$centre > 0.01} { lassign [list $s $d] d s }
+            lappend placements [list $cell $origin $lift $outline $well]
+            lappend terminals [list diff [expr {$origin + [stripe_offset $left]}] \
+                [expr {$lift + [lindex $left 1] + 0.1}] $d [list $origin $lift $pad_left]]
+            lappend terminals [list diff [expr {$origin + [stripe_offset $right]}] \
+                [expr {$lift + [lindex $right 1] + 0.1}] $s [list $origin $lift $pad_right]]
+            lappend terminals [list gate [expr {$origin + [stripe_offset $gate]}] \
+                [expr {$lift + [lindex $gate 3] - 0.1}] $g {}]
+        } else {
+            # the outer device of a joined pair has the raised gate contact on the
+            # left half, the inner one on the right half
+            lassign $members first second
+            lassign [part_size $first] type w l d1 g1 s1
+            lassign [part_size $second] - - - d2 g2 s2
+            set shared [expr {$d1 eq $d2 || $d1 eq $s2 ? $d1 : $s1}]
+            set outer1 [expr {$d1 eq $shared ? $s1 : $d1}]
+            set outer2 [expr {$d2 eq $shared ? $s2 : $d2}]
+            set offset [stripe_offset [lindex [device_cell $type $w $l] 3]]
+            set raise_first [expr {$centre > 0.01}]
+            foreach part [list $first $second] sign {-1 1} raised [list $raise_first [expr {!$raise_first}]] \
+                    outer [list $outer1 $outer2] gate_net [list $g1 $g2] {
+                lassign [device_cell $type $w $l $raised] cell outline left right gate pad_left pad_right well
+                set origin [expr {$centre + $sign * $offset}]
+                set lift [expr {-[lindex $outline 1]}]
+                lappend placements [list $cell $origin $lift $outline $well]
+                set stripe [expr {$sign < 0 ? $left : $right}]
+                set pad [expr {$sign < 0 ? $pad_left : $pad_right}]
+                lappend terminals [list diff [expr {$origin + [stripe_offset $stripe]}] \
+                    [expr {$lift + [lindex $stripe 1] + 0.1}] $outer [list $origin $lift $pad]]
+                lappend terminals [list gate [expr {$origin + [stripe_offset $gate]}] \
+                    [expr {$lift + [lindex $gate 3] - 0.1}] $gate_net {}]
+                if {$sign < 0} {
+                    lappend terminals [list diff [expr {$origin + [stripe_offset $right]}] \
+                        [expr {$lift + [lindex $right 1] + 0.1}] $shared [list $origin $lift $pad_right]]
+                }
+            }
+        }
+        foreach placement $placements {
+            lassign $placement cell origin lift outline
+            set top [expr {max($top, [lindex $outline 3] + $lift)}]
+        }
+        lappend items [list device $slot $placements $terminals]
     }
     dict set row_shapes $row [list $top $items]
 }
@@ -419,16 +509,11 @@ foreach row $row_names {
             lappend netx(diff_$row|$net) $centre
             continue
         }
-        lassign $item - slot origin lift info d g s centre
-        lassign $info cell outline left right gate
-        set xl [expr {$origin + ([lindex $left 0] + [lindex $left 2]) / 2.0}]
-        set xr [expr {$origin + ([lindex $right 0] + [lindex $right 2]) / 2.0}]
-        set xg [expr {$origin + ([lindex $gate 0] + [lindex $gate 2]) / 2.0}]
-        # mirror the right half so that both halves face the centre line alike
-        if {$centre > 0.01} { lassign [list $s $d] d s }
-        lappend netx(diff_$row|$d) $xl
-        lappend netx(diff_$row|$s) $xr
-        lappend netx(gate_$row|$g) $xg
+        lassign $item - slot placements terminals
+        foreach terminal $terminals {
+            lassign $terminal kind x y net
+            lappend netx(${kind}_$row|$net) $x
+        }
     }
 }
 
@@ -785,30 +870,30 @@ foreach {row type slots} $rows {
             }
             continue
         }
-        lassign $item - slot origin lift info d g s centre
-        lassign $info cell outline left right gate pad_left pad_right well
-        set oy [expr {$bottom + $lift}]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent [on_grid $origin] [on_grid $oy]
-        if {$centre > 0.01} { lassign [list $s $d] d s }
-
-        # stubs from the diffusion terminals down and the gate up
-        foreach shape [list $left $right] net [list $d $s] pad [list $pad_left $pad_right] {
-            lassign $shape x1 y1 x2 y2
-            set x [expr {$origin + ($x1 + $x2) / 2.0}]
-            stub diff_$row $net $x [expr {$oy + $y1 + 0.1}]
-            # lengthen a small drain or source pad to the metal1 minimum area
-            lassign $pad px1 py1 px2 py2
-            if {($px2 - $px1) * ($py2 - $py1) < 0.095} {
-                draw metal1 [expr {$origin + $px1}] [expr {$oy + $py1 - 0.12}] [expr {$origin + $px2}] [expr {$oy + $py2}]
+        lassign $item - slot placements terminals
+        foreach placement $placements {
+            lassign $placement cell origin lift outline well
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [on_grid $origin] [on_grid [expr {$bottom + $lift}]]
+            if {$type eq "p"} {
+                lassign $well wx1 wy1 wx2 wy2
+                lappend well_boxes [slot_well $slot] [expr {$origin + $wx1}] [expr {$bottom + $lift + $wy1}] \
+                    [expr {$origin + $wx2}] [expr {$bottom + $lift + $wy2}]
             }
         }
-        lassign $gate x1 y1 x2 y2
-        stub gate_$row $g [expr {$origin + ($x1 + $x2) / 2.0}] [expr {$oy + $y2 - 0.1}]
-        if {$type eq "p"} {
-            lassign $well wx1 wy1 wx2 wy2
-            lappend well_boxes [slot_well $slot] [expr {$origin + $wx1}] [expr {$oy + $wy1}] \
-                [expr {$origin + $wx2}] [expr {$oy + $wy2}]
+
+        # stubs from the diffusion terminals down and the gates up
+        foreach terminal $terminals {
+            lassign $terminal kind x y net pad
+            stub ${kind}_$row $net $x [expr {$bottom + $y}]
+            if {$pad eq ""} continue
+            # lengthen a small drain or source pad to the metal1 minimum area
+            lassign $pad origin lift box
+            lassign $box px1 py1 px2 py2
+            if {($px2 - $px1) * ($py2 - $py1) < 0.095} {
+                draw metal1 [expr {$origin + $px1}] [expr {$bottom + $lift + $py1 - 0.12}] \
+                    [expr {$origin + $px2}] [expr {$bottom + $lift + $py2}]
+            }
         }
     }
 
