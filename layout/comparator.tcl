@@ -182,6 +182,9 @@ set latch_partners {
 }
 proc partner {slot} {
     global latch_partners
+    if {[string first + $slot] >= 0} {
+        return [join [lmap part [lreverse [split $slot +]] { partner $part }] +]
+    }
     set index [lsearch -exact $latch_partners $slot]
     if {$index >= 0} { return [lindex $latch_partners [expr {$index ^ 1}]] }
     if {[regexp {^xc([pn])([0-9])$} $slot -> side k]} { return xlc$side$k }
@@ -217,12 +220,13 @@ proc mirrored_row {left centre} {
 }
 
 # Trim rows: the trims of inp and the balance copies of inn's trims on the
-# left, their mirror images on the right, each switch below its trim
+# left, their mirror images on the right. The two switches of one step that
+# sit on intp share their drain.
 set coarse_left {ntap}
-set switch_left {ptap xsfp0 xbfn0 xsfp1 xbfn1 xsfp2 xbfn2 ptap}
+set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
 for {set k 6} {$k >= 0} {incr k -1} {
     lappend coarse_left xcp$k xlcn$k
-    lappend switch_left xscp$k xbcn$k
+    lappend switch_left xscp$k+xbcn$k
     if {$k == 4} { lappend coarse_left ntap }
 }
 lappend coarse_left ntap
