@@ -230,7 +230,7 @@ for {set k 6} {$k >= 0} {incr k -1} {
     if {$k == 4} { lappend coarse_left ntap }
 }
 lappend coarse_left ntap
-lappend switch_left ptap xresip xclkn/1
+lappend switch_left ptap xresip
 set fine_units {}
 set fine_copies {}
 foreach {k unit} {0 a 1 a 1 b 2 a 2 b 2 c 2 d} {
@@ -255,12 +255,12 @@ if {[lindex $device(xfp0a) 2] > 1.5} {
     set fine_rows [list fine p [mirrored_row $fine_left $fine_pair]]
 }
 set rows [concat $fine_rows [list \
-    coarse p [mirrored_row $coarse_left {xclkp/1 xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2 xclkp/2}] \
+    coarse p [mirrored_row $coarse_left {xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2}] \
     switch n [mirrored_row $switch_left {ptap}] \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
     latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
-    out_n n [mirrored_row {ptap xoutpn2 xoutpn1} {ptap}] \
-    out_p p [mirrored_row {ntap xoutpp2 xoutpp1} {ntap}]]]
+    out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
+    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]]
 
 # Split devices into equal parts
 foreach {row type slots} $rows {
