@@ -120,10 +120,6 @@ set devices {
 set ports {inp inn clk outp outn cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6
     fp0 fp1 fp2 fn0 fn1 fn2 vdd vss}
 
-# Extra metal3 on one track of a net, to even out the extracted load of a
-# mirror pair: net, channel, length in um
-set balance {}
-
 # Mirror pairs that cross the centre line, the most sensitive first
 set crossing_order {latchp latchn intp intn}
 
@@ -147,7 +143,7 @@ set spaced_nets [concat $sensitive_nets tail inp inn]
 # Channels where a nested pair of equal reach puts its second net nearer the row
 set swapped_channels {gate_latch_n diff_latch_n gate_out_p diff_out_p}
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 
 # Grid and rules (um)
 set grid 0.005
@@ -353,25 +349,23 @@ proc device_cell {type w l {raised 0}} {
 # Two devices joined by + share their middle diffusion
 proc joined {slot} { return [split $slot +] }
 
+proc stripe_offset {box} { expr {([lindex $box 0] + [lindex $box 2]) / 2.0} }
+
+# A joined pair is one device wide plus the pitch of the second device
 proc slot_width {slot} {
     if {[string match ?tap* $slot]} { return 1.0 }
-    set width 0
     set members [joined $slot]
-    foreach part $members {
-        lassign [part_size $part] type w l
-        lassign [lindex [device_cell $type $w $l] 1] x1 y1 x2 y2
-        set width [expr {$width + $x2 - $x1}]
-    }
+    lassign [part_size [lindex $members 0]] type w l
+    lassign [device_cell $type $w $l] - outline - right
+    set width [expr {[lindex $outline 2] - [lindex $outline 0]}]
     if {[llength $members] == 2} {
-        lassign [part_size [lindex $members 0]] type w l
-        lassign [device_cell $type $w $l] - outline left right
-        set width [expr {$width - ($x2 - $x1) + 2 * [stripe_offset $right]}]
+        set width [expr {$width + 2 * [stripe_offset $right]}]
     }
     return $width
 }
 
-proc stripe_offset {box} { expr {([lindex $box 0] + [lindex $box 2]) / 2.0} }
-
+# Draw every device cell before the top cell is opened: drawing one makes it
+# the edit cell.
 foreach {row type slots} $rows {
     foreach slot $slots {
         if {[string match ?tap* $slot]} continue
@@ -428,7 +422,6 @@ foreach {row type slots} $rows {
 
 # Collect terminals: each gate goes up to its row's gate channel, each
 # diffusion terminal down to its row's diffusion channel
-set stubs {}
 set row_names {}
 foreach {row type slots} $rows { lappend row_names $row }
 set channels {}
@@ -466,8 +459,7 @@ foreach row $row_names {
             lappend terminals [list gate [expr {$origin + [stripe_offset $gate]}] \
                 [expr {$lift + [lindex $gate 3] - 0.1}] $g {}]
         } else {
-            # the outer device of a joined pair has the raised gate contact on the
-            # left half, the inner one on the right half
+            # the inner device of a joined pair has the raised gate contact
             lassign $members first second
             lassign [part_size $first] type w l d1 g1 s1
             lassign [part_size $second] - - - d2 g2 s2
@@ -503,8 +495,7 @@ foreach row $row_names {
     dict set row_shapes $row [list $top $items]
 }
 
-# Stack channels and rows from the top down, once track counts are known.
-# First gather the stub x positions per channel and net.
+# Gather the stub x positions of each net in each channel
 foreach row $row_names {
     lassign [dict get $row_shapes $row] top items
     foreach item $items {
@@ -626,8 +617,8 @@ foreach net $trunk_order {
 
 # Pack the horizontal metal3 tracks of each channel. A net and its mirror
 # image share a track where their spans do not meet. Mirror pairs that cross
-# the centre line nest at the far side of the channel (B A A' B'), so that
-# each net of a pair has the image of the other's neighbours.
+# the centre line nest beside the row between two guard tracks (G B A A' B' G),
+# so that each net of a pair has the image of the other's neighbours.
 proc fits {occupied index x1 x2} {
     if {![dict exists $occupied $index]} { return 1 }
     foreach {a b} [dict get $occupied $index] {
@@ -688,14 +679,6 @@ foreach channel $channels {
                 dict set partner $other $net
                 break
             }
-        }
-    }
-
-    # balance metal lengthens a track after the partners are known
-    foreach {net where length} $balance {
-        if {$where eq $channel && [dict exists $spans $net]} {
-            lassign [dict get $spans $net] x1 x2
-            dict set spans $net [list $x1 [expr {$x2 + $length}]]
         }
     }
 
