@@ -140,8 +140,9 @@ set sensitive_clearance 1.2
 # Nets that keep a free track on either side outside a nest as well
 set spaced_nets [concat $sensitive_nets tail inp inn]
 
-# Channels where a nested pair of equal reach puts its second net nearer the row
-set swapped_channels {gate_latch_n diff_latch_n gate_out_p diff_out_p}
+# Channels where a nested pair of equal reach puts its second net nearer the
+# row, and where the spaced nets are packed from the right
+set swapped_channels {gate_coarse gate_latch_n diff_latch_n gate_out_p diff_out_p}
 
 set out_dir build/layout
 
@@ -753,7 +754,9 @@ foreach channel $channels {
         set d [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
         expr {$d < 0 ? -1 : ($d > 0 ? 1 : [string compare $a $b])}
     }} $spans] [dict keys $spans]]
-    set order [concat [lmap net $order { expr {[lsearch -exact $spaced_nets $net] >= 0 ? $net : [continue]} }] $order]
+    set first [lmap net $order { expr {[lsearch -exact $spaced_nets $net] >= 0 ? $net : [continue]} }]
+    if {[lsearch -exact $swapped_channels $channel] >= 0} { set first [lreverse $first] }
+    set order [concat $first $order]
     foreach net $order {
         if {[dict exists $assigned $net]} continue
         lassign [dict get $spans $net] x1 x2
