@@ -148,10 +148,10 @@ set out_dir build/layout
 
 # Grid and rules (um)
 set grid 0.005
-set device_gap 0.3
+set device_gap 0.25
 set well_gap 1.4
 set track_pitch 0.42
-set channel_clearance 0.45
+set channel_clearance 0.35
 set channel_gap 0.6
 set trunk_pitch 0.5
 
