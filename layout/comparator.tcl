@@ -709,7 +709,7 @@ foreach channel $channels {
     foreach {net image} $pairs {
         set blank [expr {[lsearch -exact $sensitive_nets $net] >= 0}]
         if {$nest eq ""} {
-            set nest [expr {$blank ? [list $net "" $image] : [list $net $image]}]
+            set nest [expr {$blank ? [list $net "" "" $image] : [list $net $image]}]
         } elseif {$blank || $outer_sensitive} {
             set nest [concat [list $net ""] $nest [list "" $image]]
         } else {
@@ -721,8 +721,28 @@ foreach channel $channels {
     set assigned {}
     set count 0
 
-    # clock nets go nearest the row, so that their stubs stay clear of the nest
+    # Sensitive nets outside the nest, and then the clock nets, go nearest the
+    # row, so that their stubs do not run beside the stubs of the nest.
     if {$nest ne ""} {
+        set near {}
+        foreach net $sensitive_nets {
+            if {[dict exists $spans $net] && [lsearch -exact $nest $net] < 0} { lappend near $net }
+        }
+        while {[llength $near]} {
+            set net [lindex $near 0]
+            set near [lrange $near 1 end]
+            set image [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
+            dict set assigned $net $count
+            set at [lsearch -exact $near $image]
+            if {$at >= 0} {
+                dict set assigned $image $count
+                set near [lreplace $near $at $at]
+            }
+            dict set occupied $count {-1e9 1e9}
+            incr count
+            dict set occupied $count {-1e9 1e9}
+            incr count
+        }
         foreach net $clock_nets {
             if {![dict exists $spans $net]} continue
             dict set assigned $net $count
