@@ -27,13 +27,13 @@ set devices {
     xoutnp2  p 0.3   0.13  outn     outp     vdd      vdd
     xoutnn1  n 0.3   0.13  outn     latchpb  stackn   vss
     xoutnn2  n 0.3   0.13  stackn   outp     vss      vss
-    xcp0     p 0.675 0.35  coarsep0 inp      tail     vdd
-    xcp1     p 0.76  0.35  coarsep1 inp      tail     vdd
-    xcp2     p 0.88  0.35  coarsep2 inp      tail     vdd
-    xcp3     p 1.02  0.35  coarsep3 inp      tail     vdd
-    xcp4     p 1.16  0.35  coarsep4 inp      tail     vdd
-    xcp5     p 1.345 0.35  coarsep5 inp      tail     vdd
-    xcp6     p 1.56  0.35  coarsep6 inp      tail     vdd
+    xcp0     p 0.66  0.35  coarsep0 inp      tail     vdd
+    xcp1     p 0.74  0.35  coarsep1 inp      tail     vdd
+    xcp2     p 0.86  0.35  coarsep2 inp      tail     vdd
+    xcp3     p 0.975 0.35  coarsep3 inp      tail     vdd
+    xcp4     p 1.11  0.35  coarsep4 inp      tail     vdd
+    xcp5     p 1.285 0.35  coarsep5 inp      tail     vdd
+    xcp6     p 1.49  0.35  coarsep6 inp      tail     vdd
     xscp0    n 0.45  0.13  intp     cp0      coarsep0 vss
     xscp1    n 0.55  0.13  intp     cp1      coarsep1 vss
     xscp2    n 0.65  0.13  intp     cp2      coarsep2 vss
@@ -41,13 +41,13 @@ set devices {
     xscp4    n 0.85  0.13  intp     cp4      coarsep4 vss
     xscp5    n 0.95  0.13  intp     cp5      coarsep5 vss
     xscp6    n 1.05  0.13  intp     cp6      coarsep6 vss
-    xcn0     p 0.675 0.35  coarsen0 inn      tail     vdd
-    xcn1     p 0.76  0.35  coarsen1 inn      tail     vdd
-    xcn2     p 0.88  0.35  coarsen2 inn      tail     vdd
-    xcn3     p 1.02  0.35  coarsen3 inn      tail     vdd
-    xcn4     p 1.16  0.35  coarsen4 inn      tail     vdd
-    xcn5     p 1.345 0.35  coarsen5 inn      tail     vdd
-    xcn6     p 1.56  0.35  coarsen6 inn      tail     vdd
+    xcn0     p 0.66  0.35  coarsen0 inn      tail     vdd
+    xcn1     p 0.74  0.35  coarsen1 inn      tail     vdd
+    xcn2     p 0.86  0.35  coarsen2 inn      tail     vdd
+    xcn3     p 0.975 0.35  coarsen3 inn      tail     vdd
+    xcn4     p 1.11  0.35  coarsen4 inn      tail     vdd
+    xcn5     p 1.285 0.35  coarsen5 inn      tail     vdd
+    xcn6     p 1.49  0.35  coarsen6 inn      tail     vdd
     xscn0    n 0.45  0.13  intn     cn0      coarsen0 vss
     xscn1    n 0.55  0.13  intn     cn1      coarsen1 vss
     xscn2    n 0.65  0.13  intn     cn2      coarsen2 vss
@@ -62,13 +62,13 @@ set devices {
     xbcp4    n 0.85  0.13  intn     cp4      loadcp4  vss
     xbcp5    n 0.95  0.13  intn     cp5      loadcp5  vss
     xbcp6    n 1.05  0.13  intn     cp6      loadcp6  vss
-    xlcp0    p 0.675 0.35  loadcp0  vdd      vdd      vdd
-    xlcp1    p 0.76  0.35  loadcp1  vdd      vdd      vdd
-    xlcp2    p 0.88  0.35  loadcp2  vdd      vdd      vdd
-    xlcp3    p 1.02  0.35  loadcp3  vdd      vdd      vdd
-    xlcp4    p 1.16  0.35  loadcp4  vdd      vdd      vdd
-    xlcp5    p 1.345 0.35  loadcp5  vdd      vdd      vdd
-    xlcp6    p 1.56  0.35  loadcp6  vdd      vdd      vdd
+    xlcp0    p 0.66  0.35  loadcp0  vdd      vdd      vdd
+    xlcp1    p 0.74  0.35  loadcp1  vdd      vdd      vdd
+    xlcp2    p 0.86  0.35  loadcp2  vdd      vdd      vdd
+    xlcp3    p 0.975 0.35  loadcp3  vdd      vdd      vdd
+    xlcp4    p 1.11  0.35  loadcp4  vdd      vdd      vdd
+    xlcp5    p 1.285 0.35  loadcp5  vdd      vdd      vdd
+    xlcp6    p 1.49  0.35  loadcp6  vdd      vdd      vdd
     xbcn0    n 0.45  0.13  intp     cn0      loadcn0  vss
     xbcn1    n 0.55  0.13  intp     cn1      loadcn1  vss
     xbcn2    n 0.65  0.13  intp     cn2      loadcn2  vss
@@ -76,13 +76,13 @@ set devices {
     xbcn4    n 0.85  0.13  intp     cn4      loadcn4  vss
     xbcn5    n 0.95  0.13  intp     cn5      loadcn5  vss
     xbcn6    n 1.05  0.13  intp     cn6      loadcn6  vss
-    xlcn0    p 0.675 0.35  loadcn0  vdd      vdd      vdd
-    xlcn1    p 0.76  0.35  loadcn1  vdd      vdd      vdd
-    xlcn2    p 0.88  0.35  loadcn2  vdd      vdd      vdd
-    xlcn3    p 1.02  0.35  loadcn3  vdd      vdd      vdd
-    xlcn4    p 1.16  0.35  loadcn4  vdd      vdd      vdd
-    xlcn5    p 1.345 0.35  loadcn5  vdd      vdd      vdd
-    xlcn6    p 1.56  0.35  loadcn6  vdd      vdd      vdd
+    xlcn0    p 0.66  0.35  loadcn0  vdd      vdd      vdd
+    xlcn1    p 0.74  0.35  loadcn1  vdd      vdd      vdd
+    xlcn2    p 0.86  0.35  loadcn2  vdd      vdd      vdd
+    xlcn3    p 0.975 0.35  loadcn3  vdd      vdd      vdd
+    xlcn4    p 1.11  0.35  loadcn4  vdd      vdd      vdd
+    xlcn5    p 1.285 0.35  loadcn5  vdd      vdd      vdd
+    xlcn6    p 1.49  0.35  loadcn6  vdd      vdd      vdd
     xfp0a    p 0.3   3     finep0   inp      tail     vdd
     xfp1a    p 0.3   3     finep1   inp      tail     vdd
     xfp1b    p 0.3   3     finep1   inp      tail     vdd
