@@ -146,7 +146,7 @@ set sensitive_nets {intp intn latchp latchn}
 set sensitive_clearance 1.2
 
 # Nets that keep a free track on either side outside a nest as well
-set spaced_nets [concat $sensitive_nets tail inp inn latchpb latchnb outp outn]
+set spaced_nets [concat $sensitive_nets tail inp inn latchpb latchnb outp outn reset clk]
 
 # Channels where a nested pair of equal reach puts its second net nearer the
 # row, and where the spaced nets are packed from the right
