@@ -141,11 +141,11 @@ set guard_net vdd
 # Nets that switch at the start of a decision
 set clock_nets {reset clk}
 
-# Nets that keep a free track on either side
+# Nets that nest with free tracks between them, their trunks clear of others
 set sensitive_nets {intp intn latchp latchn}
 set sensitive_clearance 1.2
 
-# Nets that keep a free track on either side outside a nest as well
+# Nets that keep a free track on either side
 set spaced_nets [concat $sensitive_nets tail inp inn latchpb latchnb outp outn reset clk]
 
 # Channels where a nested pair of equal reach puts its second net nearer the
