@@ -375,6 +375,7 @@ proc slot_width {slot} {
 
 # Draw every device cell before the top cell is opened: drawing one makes it
 # the edit cell.
+puts "comparator: drawing the device cells"
 foreach {row type slots} $rows {
     foreach slot $slots {
         if {[string match ?tap* $slot]} continue
@@ -387,6 +388,7 @@ foreach {row type slots} $rows {
     }
 }
 
+puts "comparator: placing [llength [array names cells]] device cells in [expr {[llength $rows] / 3}] rows"
 addpath $out_dir
 load comparator
 units microns
@@ -845,6 +847,8 @@ foreach row $row_names {
     }
     set y [expr {$y - ($count - 1) * $track_pitch - $channel_gap}]
 }
+
+puts "comparator: routing [llength [array names netx]] net segments in [llength $channels] channels"
 
 # Draw the tracks
 dict for {channel nets} $track_y {
