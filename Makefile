@@ -59,6 +59,7 @@ $(BENCHES): all
 
 # whole sign-off, as CI runs it
 signoff: all
+	$(SIGNOFF) run signoff/comparator.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # crossed corners, outside CI: each block's shortest bench

@@ -51,8 +51,9 @@ to 1.8 units against its budget of one.
 ## Running it
 
 You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its d_cosim
-bridge to Icarus Verilog (`ivlng.so`), Icarus Verilog 13, tclsh and make, and `signoff`, the sign-off
-tool that this project is judged by. `tools/setup` installs what Debian packages give and stops with a
+bridge to Icarus Verilog (`ivlng.so`), Icarus Verilog 13, Magic (it draws the comparator core), tclsh
+and make, and `signoff`, the sign-off tool that this project is judged by. KLayout is needed only for
+the layout picture (`make layout-png`). `tools/setup` installs what Debian packages give and stops with a
 message if the rest is missing. Two commands do the whole set-up and run from a fresh clone:
 
 | Command | What it runs |
@@ -60,11 +61,15 @@ message if the rest is missing. Two commands do the whole set-up and run from a 
 | `make main` | the main job: calibration and eight DC conversions of the whole converter on transistors at typical, with the controller in d_cosim (`signoff sim signoff/katsar.toml dc --corner tt`) |
 | `make test` | the project's own tests: the bench loops against known answers, and the controller's self-checking bench and its script |
 
-`make signoff` runs the whole sign-off, as CI does (`bash .ci/run`). Its last line is the verdict, and
-only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that
+`make signoff` runs the whole sign-off, as CI does (`bash .ci/run`): first signoff/comparator.toml,
+the drawn core with its DRC, LVS and extracted decision time, then signoff/katsar.toml, the converter.
+The last line of each run is its verdict, and only a last line of `SIGNOFF PASS` means that the design
+is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items in `signoff/pending`, which CI prints. `make BENCH
 CORNER=NAME` runs one bench at one corner, for BENCH in cal, dc, power, comp, trim, dac, bootstrap,
-gate and logic, and NAME in tt, ss_1v08_0c and ff_1v32_70c.
+gate and logic, and NAME in tt, ss_1v08_0c and ff_1v32_70c. `make crossed` runs each block's shortest
+bench at the crossed corners of `benches/crossed.toml`, outside CI, and `make layout-png` redraws the
+layout picture.
 
 ## Ports
 
@@ -98,7 +103,8 @@ timing and the measured figures.
 | spice/ | one hand-written subcircuit a file, and katsar.spice, the analog top |
 | rtl/ | katsar_ctrl and its modules, and the d_cosim wrapper katsar_cosim |
 | benches/ | ngspice decks, the bench loops that run in d_cosim beside the controller, the logic bench |
-| signoff/ | katsar.toml, the locked limits katsar.limits.toml, and pending |
+| signoff/ | katsar.toml (the converter) and comparator.toml (the drawn core), their locked limits files, and pending |
 | tests/ | the project's tests, cases/ (inputs written here), faults/ (planted test bugs) |
-| doc/ | datasheet, design review, design notes, parasitic estimate, plots |
+| layout/ | comparator.tcl, the Magic script that draws the comparator core |
+| doc/ | datasheet, design review, design notes, parasitic estimate, crossed corners, plots |
 | tools/ | the set-up script and the plot generator |
