@@ -6,7 +6,7 @@ CORNER   ?= tt
 IVERILOG ?= iverilog -g2012
 
 RTL := $(wildcard rtl/*.sv)
-BENCHES := cal dc power comp trim dac bootstrap gate logic
+BENCHES := cal dc power comp trim offset dac bootstrap gate logic
 
 .PHONY: all setup rtl benches main test signoff pending clean $(BENCHES)
 
@@ -24,7 +24,7 @@ build/rtl/katsar_cosim.vvp: $(RTL)
 	$(IVERILOG) -s katsar_cosim -o $@ $(RTL)
 
 # controller with each bench loop, one Icarus simulation a deck
-benches: build/bench/cal_cosim.vvp build/bench/dc_cosim.vvp
+benches: build/bench/cal_cosim.vvp build/bench/dc_cosim.vvp build/bench/offset_cosim.vvp
 
 build/bench/%_cosim.vvp: benches/%_cosim.sv benches/%_loop.sv $(RTL)
 	@mkdir -p $(@D)

@@ -11,24 +11,23 @@ rgate conv clk 1k
 * search loop, sees the clock and outp, drives the trim pins and the bench DAC
 aread [clk outp] [tick decision] read_bridge
 .model read_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
-asearch [tick decision] [done cm1 cm0 cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn6 cn5 cn4 cn3 cn2 cn1 cn0 fp2 fp1 fp0 fn2 fn1 fn0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] search
+asearch [tick decision] [done cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn6 cn5 cn4 cn3 cn2 cn1 cn0 fp2 fp1 fp0 fn2 fn1 fn0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] search
 .model search d_cosim simulation="ivlng" delay=10p sim_args=["trim_search.vvp"]
 
 * trim pins at vdd level
 atrim [done cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn6 cn5 cn4 cn3 cn2 cn1 cn0 fp2 fp1 fp0 fn2 fn1 fn0] [finished pin_cp6 pin_cp5 pin_cp4 pin_cp3 pin_cp2 pin_cp1 pin_cp0 pin_cn6 pin_cn5 pin_cn4 pin_cn3 pin_cn2 pin_cn1 pin_cn0 pin_fp2 pin_fp1 pin_fp0 pin_fn2 pin_fn1 pin_fn0] trim_bridge
 .model trim_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* bench DAC: 4 uV steps around zero, common mode 0, 250 or 500 mV
-alevel [cm1 cm0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [c1 c0 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] level_bridge
+* bench DAC: 4 uV steps around zero, at the final-bit common mode
+alevel [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] level_bridge
 .model level_bridge dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
 bdiff diff 0 v='4e-6*(1*v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) +
 + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) +
 + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11) +
 + 4096*v(b12) + 8192*v(b13) + 16384*v(b14) + 32768*v(b15)
 + - 32768)'
-bcommon common 0 v='0.25*(v(c0) + 2*v(c1))'
-bsp sp 0 v='v(common) + 0.5*v(diff)'
-bsn sn 0 v='v(common) - 0.5*v(diff)'
+bsp sp 0 v='0.5*v(diff)'
+bsn sn 0 v='-0.5*v(diff)'
 
 * source resistance into a 10 pF top plate on each side
 rsp sp inp 100
@@ -48,7 +47,12 @@ xloadn bufn outn vdd 0 sg13g2_buf_1
 * moved by 0.2 mV against reltol=1e-6.
 * convstep, convabsstep and cshunt keep ngspice from stopping with "timestep too
 * small" at a regenerating decision; benches/katsar_tb.inc gives the reasons.
-.option method=gear reltol=1e-4 cshunt=1e-17 convstep=100 convabsstep=100
+* itl4=100 lets Newton take up to 100 iterations at a time point. With the
+* default of 10, a decision near its trip point regenerates so slowly that each
+* point needed more, every cut step failed again, and the run stopped at
+* 1.93 us at ff_1v32_70c; with 100 the same deck ran through. rshunt ties the
+* nodes behind open trim switches, which float on junction leakage alone.
+.option method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 1n 400u 0 5n
 
 .control

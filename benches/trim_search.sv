@@ -3,19 +3,18 @@
 
 module trim_search (
     input  logic [1:0]  sense,
-    output logic [22:0] control,
+    output logic [20:0] control,
     output logic [15:0] level
 );
 
     logic        done;
-    logic [1:0]  cm_select;
     logic [6:0]  cp, cn;
     logic [2:0]  fp, fn;
     logic [15:0] dac;
 
     // Icarus under d_cosim stalls on an output port wider than 32 bits, so the
     // bench DAC code has its own port.
-    assign control = {done, cm_select, cp, cn, fp, fn};
+    assign control = {done, cp, cn, fp, fn};
     assign level = dac;
 
     // sense[1] is the comparator clock, sense[0] is outp
@@ -24,16 +23,14 @@ module trim_search (
 
     real lsb_mv = 0.004;
     real resolution_mv = 0.05;
+    real end_resolution_mv = 0.1;
 
-    // trip points in mV, indexed [common mode][coarse + 7][fine + 7]
-    real trip [0:2][0:14][0:14];
-    bit  known [0:2][0:14][0:14];
+    // trip points in mV, indexed [coarse + 7][fine + 7]
+    real trip [0:14][0:14];
+    bit  known [0:14][0:14];
     integer decisions = 0;
     integer unknowns = 0;
     integer failures = 0;
-    integer cm_now = 0;
-    real cm_delta = 0.0;
-    real cm_ratio = 1.0;
 
     // Set sign-magnitude codes: thermometer coarse, binary fine.
     task automatic set_code(input integer coarse, input integer fine);
@@ -69,12 +66,12 @@ module trim_search (
     endtask
 
     // Bracket the trip point from a prediction, then bisect.
-    task automatic search(input real predicted, output real found, output bit ok);
+    task automatic search(input real predicted, input real resolution, output real found, output bit ok);
         real low, high, step, probe;
         bit above;
         integer count;
         ok = 1'b1;
-        step = resolution_mv;
+        step = resolution;
         count = 0;
         decide(predicted, above);
         if (above) begin
@@ -104,7 +101,7 @@ module trim_search (
             if (!above) ok = 1'b0;
             high = probe;
         end
-        while (ok && high - low > resolution_mv) begin
+        while (ok && high - low > resolution) begin
             probe = 0.5 * (low + high);
             decide(probe, above);
             if (above) high = probe;
@@ -113,51 +110,32 @@ module trim_search (
         found = 0.5 * (low + high);
     endtask
 
-    // Measure one code at the present common mode and log it.
-    task automatic measure(input integer coarse, input integer fine, input real predicted);
-        real found, guess, previous;
+    // Measure one code and log it.
+    task automatic measure(input integer coarse, input integer fine, input real predicted,
+                           input real resolution = resolution_mv);
+        real found;
         bit ok;
         integer start_count;
-        if (failures > 0) return;
+        if (failures > 0 || known[coarse + 7][fine + 7]) return;
 
-        // reuse a trip point from an earlier attempt of this run
-        if (known[cm_now][coarse + 7][fine + 7]) begin
-            found = trip[cm_now][coarse + 7][fine + 7];
-            if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7]) begin
-                previous = trip[cm_now - 1][coarse + 7][fine + 7];
-                cm_delta = found - previous;
-                if (previous > 2.0 || previous < -2.0) cm_ratio = found / previous;
-            end
-            return;
-        end
-
-        guess = predicted;
-        if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7]) begin
-            previous = trip[cm_now - 1][coarse + 7][fine + 7];
-            guess = (previous > 2.0 || previous < -2.0) ? previous * cm_ratio : previous + cm_delta;
-        end
+        // start from the mirrored code where it is known; the array is symmetric
+        if (known[7 - coarse][7 - fine]) predicted = -trip[7 - coarse][7 - fine];
         set_code(coarse, fine);
         start_count = decisions;
-        search(guess, found, ok);
+        search(predicted, resolution, found, ok);
         if (!ok) begin
             failures++;
-            $display("error: no trip point found at cm %0d mV coarse %0d fine %0d",
-                     250 * cm_now, coarse, fine);
+            $display("error: no trip point found at coarse %0d fine %0d", coarse, fine);
             return;
         end
-        trip[cm_now][coarse + 7][fine + 7] = found;
-        known[cm_now][coarse + 7][fine + 7] = 1'b1;
-        if (cm_now > 0 && known[cm_now - 1][coarse + 7][fine + 7]) begin
-            previous = trip[cm_now - 1][coarse + 7][fine + 7];
-            cm_delta = found - previous;
-            if (previous > 2.0 || previous < -2.0) cm_ratio = found / previous;
-        end
-        $display("table cm %0d mV coarse %0d fine %0d trip %.4f mV after %0d decisions",
-                 250 * cm_now, coarse, fine, found, decisions - start_count);
+        trip[coarse + 7][fine + 7] = found;
+        known[coarse + 7][fine + 7] = 1'b1;
+        $display("table coarse %0d fine %0d trip %.4f mV after %0d decisions",
+                 coarse, fine, found, decisions - start_count);
     endtask
 
     function automatic real t(input integer coarse, input integer fine);
-        return trip[cm_now][coarse + 7][fine + 7];
+        return trip[coarse + 7][fine + 7];
     endfunction
 
     // Sweep the fine code from zero, or between known ends.
@@ -177,165 +155,102 @@ module trim_search (
         end
     endtask
 
-    // Sweep the coarse code at one fine code. Steps shrink slowly with the
-    // code, so each is predicted from the ratio of the two before it.
-    task automatic sweep_coarse(input integer fine, input integer direction);
-        real pred, last, earlier;
+    // Measure both fine ends at each coarse code in one direction. The coarse
+    // step at the upper end and the fine span are extrapolated from the codes
+    // before, as both shrink slowly with the code.
+    task automatic sweep_ends(input integer direction);
+        real step, span, pred;
+        int code, last, earlier;
         for (int k = 1; k <= 7; k++) begin
-            if (fine != 0) begin
-                last = t(direction * (k - 1), fine) - t(direction * (k - 1), 0);
-                earlier = (k > 1) ? t(direction * (k - 2), fine) - t(direction * (k - 2), 0) : last;
-                pred = t(direction * k, 0) + last * last / earlier;
-            end else if (k == 1) begin
-                pred = t(0, 0) + direction * 0.6 * (t(0, 7) - t(0, -7));
-            end else if (k == 2) begin
-                pred = 2.0 * t(direction, 0) - t(0, 0);
+            code = direction * k;
+            last = direction * (k - 1);
+            earlier = direction * (k - 2);
+            if (k == 1) begin
+                step = 0.85 * (t(0, 7) - t(0, -7));
+                span = 0.94 * (t(0, 7) - t(0, -7));
             end else begin
-                last = t(direction * (k - 1), 0) - t(direction * (k - 2), 0);
-                earlier = t(direction * (k - 2), 0) - t(direction * (k - 3), 0);
-                pred = t(direction * (k - 1), 0) + last * last / earlier;
+                step = (t(last, 7) - t(earlier, 7)) * direction;
+                span = t(last, 7) - t(last, -7);
+                if (k > 2) begin
+                    step = 2.0 * step - (t(earlier, 7) - t(direction * (k - 3), 7)) * direction;
+                    span = 2.0 * span - (t(earlier, 7) - t(earlier, -7));
+                end
             end
-            measure(direction * k, fine, pred);
+            pred = t(last, 7) + direction * step;
+            measure(code, 7, pred, end_resolution_mv);
+            measure(code, -7, t(code, 7) - span, end_resolution_mv);
         end
     endtask
 
-    // Print the figures of the present common mode. The fine steps are
-    // measured at coarse -7, 0 and +7 at 0 V and at coarse 0 elsewhere, so the
-    // largest of them stands for the largest step at every coarse code.
-    task automatic figures(input string suffix, input bit with_overlap);
+    // Print the figures. The coarse step is taken between the middles of the
+    // fine ends of adjacent codes, and the fine steps from every complete fine
+    // table.
+    task automatic figures();
         real step, value, fine_step_max, overlap_min, coarse_step_max, span;
-        int tables [3] = '{-7, 0, 7};
 
         fine_step_max = 0.0;
-        foreach (tables[i])
+        for (int k = -7; k <= 7; k++)
             for (int m = -7; m < 7; m++)
-                if (known[cm_now][tables[i] + 7][m + 7] && known[cm_now][tables[i] + 7][m + 8]) begin
-                    step = t(tables[i], m + 1) - t(tables[i], m);
+                if (known[k + 7][m + 7] && known[k + 7][m + 8]) begin
+                    step = t(k, m + 1) - t(k, m);
                     if (step > fine_step_max) fine_step_max = step;
                 end
 
         coarse_step_max = 0.0;
+        overlap_min = 1.0e9;
         for (int k = -7; k < 7; k++) begin
-            step = t(k + 1, 0) - t(k, 0);
+            step = 0.5 * (t(k + 1, 7) + t(k + 1, -7) - t(k, 7) - t(k, -7));
             if (step > coarse_step_max) coarse_step_max = step;
+            value = (t(k, 7) - t(k + 1, -7)) / fine_step_max;
+            if (value < overlap_min) overlap_min = value;
         end
 
         span = t(0, 7) - t(0, -7);
-        $display("range_pos_mv%s = %.4f", suffix, t(7, 7));
-        $display("range_neg_mv%s = %.4f", suffix, -t(-7, -7));
-        $display("coarse_step_max_mv%s = %.4f", suffix, coarse_step_max);
-        $display("fine_step_max_mv%s = %.4f", suffix, fine_step_max);
-        $display("fine_span_mv%s = %.4f", suffix, span);
-        $display("coarse_over_fine_span%s = %.4f", suffix, coarse_step_max / span);
-
-        if (with_overlap) begin
-            overlap_min = 1.0e9;
-            for (int k = -7; k < 7; k++) begin
-                value = (t(k, 7) - t(k + 1, -7)) / fine_step_max;
-                if (value < overlap_min) overlap_min = value;
-            end
-            $display("overlap_min_steps%s = %.4f", suffix, overlap_min);
-        end
-    endtask
-
-    // Report the largest shift of any code from its 0 V trip point.
-    task automatic shift_figure(input int cm);
-        real shift, worst;
-        worst = 0.0;
-        for (int k = 0; k < 15; k++)
-            for (int m = 0; m < 15; m++)
-                if (known[0][k][m] && known[cm][k][m]) begin
-                    shift = trip[cm][k][m] - trip[0][k][m];
-                    if (shift < 0) shift = -shift;
-                    if (shift > worst) worst = shift;
-                end
-        $display("cm_shift_%0d_mv = %.4f", 250 * cm, worst);
+        $display("range_pos_mv = %.4f", t(7, 7));
+        $display("range_neg_mv = %.4f", -t(-7, -7));
+        $display("coarse_step_max_mv = %.4f", coarse_step_max);
+        $display("fine_step_max_mv = %.4f", fine_step_max);
+        $display("fine_span_mv = %.4f", span);
+        $display("coarse_over_fine_span = %.4f", coarse_step_max / span);
+        $display("overlap_min_steps = %.4f", overlap_min);
     endtask
 
     initial begin
         bit settle;
-        string known_file;
-        integer file, cm_read, coarse_read, fine_read;
-        integer loaded;
-        real trip_read;
         done = 1'b0;
-        loaded = 0;
-        cm_select = 2'd0;
         dac = 16'd32768;
         set_code(0, 0);
         void'($value$plusargs("resolution_mv=%f", resolution_mv));
         void'($value$plusargs("lsb_mv=%f", lsb_mv));
-
-        // load the trip points of earlier attempts
-        if ($test$plusargs("known")) begin
-            known_file = "trim_known.txt";
-            file = $fopen(known_file, "r");
-            if (file == 0) begin
-                $display("error: cannot read %s", known_file);
-                failures++;
-            end else begin
-                while ($fscanf(file, "%d %d %d %f\n", cm_read, coarse_read, fine_read, trip_read) == 4) begin
-                    trip[cm_read][coarse_read + 7][fine_read + 7] = trip_read;
-                    known[cm_read][coarse_read + 7][fine_read + 7] = 1'b1;
-                    loaded++;
-                end
-                $fclose(file);
-                $display("loaded %0d trip points from %s", loaded, known_file);
-            end
-        end
 
         // settle the latch with two clear decisions
         wait (tick === 1'b0);
         decide(-5.0, settle);
         decide(5.0, settle);
 
-        // every code that the 0 V figures use
-        cm_now = 0;
-        cm_select = 0;
+        // fine table through code zero
         measure(0, 0, 0.0);
         sweep_fine(0, 1, 0);
         sweep_fine(0, -1, 0);
-        sweep_coarse(0, 1);
-        sweep_coarse(0, -1);
-        sweep_coarse(7, 1);
-        sweep_coarse(7, -1);
-        sweep_coarse(-7, 1);
-        sweep_coarse(-7, -1);
-        sweep_fine(7, 1, 1);
-        sweep_fine(7, -1, 1);
-        sweep_fine(-7, 1, 1);
-        sweep_fine(-7, -1, 1);
 
-        // Measure the coarse and fine tables through code zero and the range
-        // ends at 250 and 500 mV. The whole 0 V set at each common mode would
-        // take about two thirds more CPU time.
-        for (cm_now = 1; cm_now < 3; cm_now++) begin
-            cm_select = cm_now;
-            cm_delta = 0.0;
-            cm_ratio = 1.0;
-            measure(0, 0, 0.0);
-            sweep_fine(0, 1, 0);
-            sweep_fine(0, -1, 0);
-            sweep_coarse(0, 1);
-            sweep_coarse(0, -1);
-            measure(7, 7, 0.0);
-            measure(-7, -7, 0.0);
-            measure(7, -7, 0.0);
-            measure(-7, 7, 0.0);
-        end
+        // both fine ends at every coarse code, for the range, overlap and coarse steps
+        sweep_ends(1);
+        sweep_ends(-1);
+
+        // The fine steps shrink as the coarse code loads one side, so the table
+        // at code zero holds the largest. Measure the table of any code whose
+        // fine span is wider, in case it does not.
+        for (int k = -7; k <= 7; k++)
+            if (k != 0 && failures == 0 && t(k, 7) - t(k, -7) > t(0, 7) - t(0, -7)) begin
+                $display("fine span at coarse %0d is wider than at code zero", k);
+                measure(k, 0, 0.5 * (t(k, 7) + t(k, -7)));
+                sweep_fine(k, 1, 1);
+                sweep_fine(k, -1, 1);
+            end
 
         $display("trim search used %0d decisions, %0d codes failed, %0d decisions unknown",
                  decisions, failures, unknowns);
-        if (failures == 0 && unknowns == 0) begin
-            cm_now = 2;
-            figures("_500", 1'b0);
-            cm_now = 1;
-            figures("_250", 1'b0);
-            shift_figure(1);
-            shift_figure(2);
-            cm_now = 0;
-            figures("", 1'b1);
-        end
+        if (failures == 0 && unknowns == 0) figures();
 
         // let the last lines out before the deck stops
         repeat (3) begin
