@@ -8,6 +8,9 @@ vdd vdd 0 {vdd}
 vconv conv 0 pulse(0 {vdd} 20n 100p 100p 40n 100n)
 rgate conv clk 1k
 
+* load the clock with the estimated run to the comparator, as in the converter
+cwclk clk 0 8f
+
 * search loop, sees the clock and outp, drives the trim pins and the bench DAC
 aread [clk outp] [tick decision] read_bridge
 .model read_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
@@ -47,12 +50,11 @@ xloadn bufn outn vdd 0 sg13g2_buf_1
 * moved by 0.2 mV against reltol=1e-6.
 * convstep, convabsstep and cshunt keep ngspice from stopping with "timestep too
 * small" at a regenerating decision; benches/katsar_tb.inc gives the reasons.
-* itl4=100 lets Newton take up to 100 iterations at a time point. With the
-* default of 10, a decision near its trip point regenerates so slowly that each
-* point needed more, every cut step failed again, and the run stopped at
-* 1.93 us at ff_1v32_70c; with 100 the same deck ran through. rshunt ties the
-* nodes behind open trim switches, which float on junction leakage alone.
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* rshunt ties the nodes behind open trim switches, which float on junction
+* leakage alone. With gear the run still stopped at ss_1v08_0c in a decision
+* near its trip point, 17 ns into a slow regeneration, with NaN first at the
+* clock node; trapezoidal integration ran through it and takes fewer steps.
+.option method=trap reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 1n 400u 0 5n
 
 .control
