@@ -51,10 +51,10 @@ xloadn bufn outn vdd 0 sg13g2_buf_1
 * convstep, convabsstep and cshunt keep ngspice from stopping with "timestep too
 * small" at a regenerating decision; benches/katsar_tb.inc gives the reasons.
 * rshunt ties the nodes behind open trim switches, which float on junction
-* leakage alone. With gear the run still stopped at ss_1v08_0c in a decision
-* near its trip point, 17 ns into a slow regeneration, with NaN first at the
-* clock node; trapezoidal integration ran through it and takes fewer steps.
-.option method=trap reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* leakage alone. The run can still stop in a decision close to its trip point,
+* 10 to 20 ns into a slow regeneration, once a Newton iterate turns NaN; the
+* command then resumes from the trip points found.
+.option method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 1n 400u 0 5n
 
 .control

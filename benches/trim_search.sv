@@ -217,11 +217,31 @@ module trim_search (
 
     initial begin
         bit settle;
+        integer file, coarse_read, fine_read, loaded;
+        real trip_read;
         done = 1'b0;
         dac = 16'd32768;
         set_code(0, 0);
         void'($value$plusargs("resolution_mv=%f", resolution_mv));
         void'($value$plusargs("lsb_mv=%f", lsb_mv));
+
+        // load the trip points of an earlier attempt of this run
+        if ($test$plusargs("known")) begin
+            loaded = 0;
+            file = $fopen("trim_known.txt", "r");
+            if (file == 0) begin
+                $display("error: cannot read trim_known.txt");
+                failures++;
+            end else begin
+                while ($fscanf(file, "%d %d %f\n", coarse_read, fine_read, trip_read) == 3) begin
+                    trip[coarse_read + 7][fine_read + 7] = trip_read;
+                    known[coarse_read + 7][fine_read + 7] = 1'b1;
+                    loaded++;
+                end
+                $fclose(file);
+                $display("loaded %0d trip points from trim_known.txt", loaded);
+            end
+        end
 
         // settle the latch with two clear decisions
         wait (tick === 1'b0);
