@@ -10,7 +10,7 @@ KLAYOUT  ?= klayout
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 RTL := $(wildcard rtl/*.sv)
-BENCHES := cal dc power comp trim dac bootstrap gate logic
+BENCHES := cal dc power comp trim offset dac bootstrap gate logic
 
 .PHONY: all setup rtl benches layout layout-png main test signoff pending crossed clean $(BENCHES)
 
@@ -28,7 +28,7 @@ build/rtl/katsar_cosim.vvp: $(RTL)
 	$(IVERILOG) -s katsar_cosim -o $@ $(RTL)
 
 # controller with each bench loop, one Icarus simulation a deck
-benches: build/bench/cal_cosim.vvp build/bench/dc_cosim.vvp
+benches: build/bench/cal_cosim.vvp build/bench/dc_cosim.vvp build/bench/offset_cosim.vvp
 
 build/bench/%_cosim.vvp: benches/%_cosim.sv benches/%_loop.sv $(RTL)
 	@mkdir -p $(@D)
