@@ -179,11 +179,11 @@ foreach {name type w l d g s b} $devices {
 }
 
 # Mirror partners: each balance copy faces the device it balances, and the
-# latch devices of one side face those of the other
+# latch devices and the single fine units of one side face those of the other
 set latch_partners {
     xcrossp xcrossn xholdp xholdn xreslp xresln xresip xresin xsensepp xsensenp
     xsensepn xsensenn xoutpp1 xoutnp1 xoutpp2 xoutnp2 xoutpn1 xoutnn1 xoutpn2 xoutnn2
-    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2
+    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2 xfp0a xfn0a xlfp0a xlfn0a
 }
 proc partner {slot} {
     global latch_partners
@@ -207,6 +207,10 @@ proc partner {slot} {
     if {[regexp {^xlf([pn])([0-9])/([1-4])$} $slot -> side k unit]} {
         return xf$side$k[format %c [expr {$unit + 96}]]
     }
+    if {[regexp {^(x[a-z0-9]+)/([0-9]+)$} $slot -> base part]} {
+        set image [partner $base]
+        if {$image ne $base} { return $image/$part }
+    }
     return $slot
 }
 
@@ -224,54 +228,48 @@ proc mirrored_row {left centre} {
     return [concat $left $centre $right]
 }
 
-# Trim rows: the trims of inp and the balance copies of inn's trims on the
-# left, their mirror images on the right. The two switches of one step that
-# sit on intp share their drain.
+# Trim rows. Each half of the core holds half of every trim, so that a
+# gradient moves the trims of inp and inn alike, and every balance copy faces
+# the device it balances across the centre line. The halves of xcp and xcn
+# share their tail diffusion in the order that puts both centroids on the
+# same x, and the copies share their vdd diffusion.
 set coarse_left {ntap}
 set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
 for {set k 6} {$k >= 0} {incr k -1} {
-    lappend coarse_left xcp$k xlcn$k
+    lappend coarse_left xcn$k/2+xcp$k/1 xlcn$k/1+xlcp$k/2
     lappend switch_left xscp$k+xbcn$k
     if {$k == 4} { lappend coarse_left ntap }
 }
 lappend coarse_left ntap
 lappend switch_left ptap xresip
-set fine_units {}
-set fine_copies {}
-foreach {k unit} {0 a 1 a 1 b 2 a 2 b 2 c 2 d} {
-    lappend fine_units xfp$k$unit
-    lappend fine_copies [fine_copy n $k $unit]
-}
 
-# Rows, top to bottom. Long fine units take a row of their own with their
-# copies mirrored; short ones share a row with the copies of the other side.
+# Fine units of a group are shared out between both rows and both halves in
+# the same pattern. The single units of each side face each other in the
+# upper row and their copies face each other in the lower one.
+set fine_left [list ntap [fine_copy p 2 c] xfn2b [fine_copy n 2 d] xfp2a ntap \
+    [fine_copy n 1 b] xfp1a xfp0a]
+set fine_b_left [list ntap [fine_copy n 2 c] xfp2b [fine_copy p 2 d] xfn2a ntap \
+    [fine_copy p 1 b] xfn1a [fine_copy n 0 a]]
 set fine_pair {dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2}
-if {[lindex $device(xfp0a) 2] > 1.5} {
-    set fine_rows [list \
-        fine_b p [mirrored_row [concat ntap [lrange $fine_copies 0 2] ntap [lrange $fine_copies 3 end] ntap] {}] \
-        fine p [mirrored_row [concat ntap [lrange $fine_units 0 2] ntap [lrange $fine_units 3 end] ntap] $fine_pair]]
-} else {
-    set fine_left {ntap}
-    foreach unit $fine_units copy $fine_copies {
-        lappend fine_left $unit $copy
-        if {$unit eq "xfp1b"} { lappend fine_left ntap }
-    }
-    lappend fine_left ntap
-    set fine_rows [list fine p [mirrored_row $fine_left $fine_pair]]
-}
-set rows [concat $fine_rows [list \
+
+# Rows, top to bottom
+set rows [list \
+    fine_b p [mirrored_row $fine_b_left {}] \
+    fine p [mirrored_row $fine_left $fine_pair] \
     coarse p [mirrored_row $coarse_left {xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2}] \
     switch n [mirrored_row $switch_left {ptap}] \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
     latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
     out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
-    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]]
+    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]
 
 # Split devices into equal parts
 foreach {row type slots} $rows {
     foreach slot $slots {
-        if {[regexp {^(x[a-z0-9]+)/[0-9]+$} $slot -> base]} {
-            incr parts($base)
+        foreach member [split $slot +] {
+            if {[regexp {^(x[a-z0-9]+)/[0-9]+$} $member -> base]} {
+                incr parts($base)
+            }
         }
     }
 }
@@ -285,9 +283,11 @@ proc part_size {slot} {
     regexp {^(x[a-z0-9]+)(/([0-9]+))?$} $slot -> base - index
     lassign $device($base) type w l d g s b
     if {[info exists parts($base)]} {
+        # Equal parts, on the 10 nm grid where that keeps the sum within
+        # 0.6 % of the schematic width for LVS, otherwise on the 5 nm grid
         set n $parts($base)
-        set unit [expr {floor(double($w) / $n / 0.01 + 1e-6) * 0.01}]
-        if {$index == $n} { set unit [expr {$w - $unit * ($n - 1)}] }
+        set unit [expr {round(double($w) / $n / 0.01) * 0.01}]
+        if {abs($unit * $n - $w) > 0.006 * $w} { set unit [expr {round(double($w) / $n / 0.005) * 0.005}] }
         set w $unit
     }
     return [list $type [format %.3f $w] $l $d $g $s $b]
