@@ -143,7 +143,7 @@ set clock_nets {reset clk}
 
 # Nets that nest with free tracks between them, their trunks clear of others
 set sensitive_nets {intp intn latchp latchn}
-set sensitive_clearance 1.2
+set sensitive_clearance 0.8
 
 # Nets that keep a free track on either side
 set spaced_nets [concat $sensitive_nets tail inp inn latchpb latchnb outp outn reset clk]
@@ -250,13 +250,16 @@ set fine_left [list ntap [fine_copy p 2 c] xfn2b [fine_copy n 2 d] xfp2a ntap \
     [fine_copy n 1 b] xfp1a xfp0a]
 set fine_b_left [list ntap [fine_copy n 2 c] xfp2b [fine_copy p 2 d] xfn2a ntap \
     [fine_copy p 1 b] xfn1a [fine_copy n 0 a]]
-set fine_pair {dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2}
 
-# Rows, top to bottom
+# Rows, top to bottom. The coarse row goes on top, so that the tracks that
+# join the halves of its trims lie clear of the integration nodes, and the
+# two rows of the input pair sit right above the switches.
 set rows [list \
+    coarse p [mirrored_row $coarse_left {}] \
     fine_b p [mirrored_row $fine_b_left {}] \
-    fine p [mirrored_row $fine_left $fine_pair] \
-    coarse p [mirrored_row $coarse_left {xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2}] \
+    fine p [mirrored_row $fine_left {}] \
+    pair_a p {ntap xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2 ntap} \
+    pair_b p {ntap dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 ntap} \
     switch n [mirrored_row $switch_left {ptap}] \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
     latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
