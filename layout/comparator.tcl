@@ -228,36 +228,53 @@ proc mirrored_row {left centre} {
     return [concat $left $centre $right]
 }
 
-# Trim rows. Each half of the core holds half of every trim, so that a
-# gradient moves the trims of inp and inn alike, and every balance copy faces
-# the device it balances across the centre line. The halves of xcp and xcn
-# share their tail diffusion in the order that puts both centroids on the
-# same x, and the copies share their vdd diffusion.
+# Right half of a row: the left half reversed, each joined pair reversed and
+# each name mapped to the device or part that takes its mirror place
+proc image_row {left map} {
+    set right {}
+    foreach slot [lreverse $left] {
+        lappend right [join [lmap part [lreverse [split $slot +]] { string map $map $part }] +]
+    }
+    return [concat $left $right]
+}
+
+# Trim rows. Every trim has a part in each half, placed about the centre line
+# like the input pair, and the balance copies take a row of their own, each
+# copy at the mirror place of the device it balances. The halves of xcp and
+# xcn share their tail diffusion, with the inner place alternating between
+# inp and inn from one coarse step to the next.
 set coarse_left {ntap}
+set copies_left {ntap}
 set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
 for {set k 6} {$k >= 0} {incr k -1} {
-    lappend coarse_left xcn$k/2+xcp$k/1 xlcn$k/1+xlcp$k/2
+    set pair [expr {$k % 2 ? [list xcn$k/2 xcp$k/1] : [list xcp$k/1 xcn$k/2]}]
+    lappend coarse_left [join $pair +]
+    lappend copies_left [join [lmap part $pair { string map {xc xlc /1 /2 /2 /1} $part }] +]
     lappend switch_left xscp$k+xbcn$k
-    if {$k == 4} { lappend coarse_left ntap }
+    if {$k == 4} {
+        lappend coarse_left ntap
+        lappend copies_left ntap
+    }
 }
 lappend coarse_left ntap
+lappend copies_left ntap
 lappend switch_left ptap xresip
 
-# Fine units of a group are shared out between both rows and both halves in
-# the same pattern. The single units of each side face each other in the
-# upper row and their copies face each other in the lower one.
-set fine_left [list ntap [fine_copy p 2 c] xfn2b [fine_copy n 2 d] xfp2a ntap \
-    [fine_copy n 1 b] xfp1a xfp0a]
-set fine_b_left [list ntap [fine_copy n 2 c] xfp2b [fine_copy p 2 d] xfn2a ntap \
-    [fine_copy p 1 b] xfn1a [fine_copy n 0 a]]
+# The fine units of a group sit about the centre line in the same way, and
+# the single units of the two sides face each other.
+set fine_map {2a 2c 2b 2d 2c 2a 2d 2b 1a 1b 1b 1a p0a n0a n0a p0a}
+set fine_left {ntap xfp2a xfn2a xfn2b xfp2b ntap xfp1a xfn1a xfp0a}
+set fine_copies_left [lmap slot $fine_left {
+    expr {[string match x* $slot] ? "xl[string range [string map $fine_map $slot] 1 end]" : $slot}
+}]
 
-# Rows, top to bottom. The coarse row goes on top, so that the tracks that
-# join the halves of its trims lie clear of the integration nodes, and the
-# two rows of the input pair sit right above the switches.
+# Rows, top to bottom. The copies take the outer rows, and the two rows of the
+# input pair sit right above the switches.
 set rows [list \
-    coarse p [mirrored_row $coarse_left {}] \
-    fine_b p [mirrored_row $fine_b_left {}] \
-    fine p [mirrored_row $fine_left {}] \
+    coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
+    fine_b p [image_row $fine_copies_left $fine_map] \
+    coarse p [image_row $coarse_left {/1 /2 /2 /1}] \
+    fine p [image_row $fine_left $fine_map] \
     pair_a p {ntap xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2 ntap} \
     pair_b p {ntap dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 ntap} \
     switch n [mirrored_row $switch_left {ptap}] \
