@@ -261,10 +261,15 @@ lappend copies_left ntap
 lappend switch_left ptap xresip
 
 # The fine units of a group sit about the centre line in the same way, and
-# the single units of the two sides face each other.
+# the single units of the two sides face each other. The group of four and
+# the smaller groups take separate rows to keep the rows short.
 set fine_map {2a 2c 2b 2d 2c 2a 2d 2b 1a 1b 1b 1a p0a n0a n0a p0a}
-set fine_left {ntap xfp2a xfn2a xfn2b xfp2b ntap xfp1a xfn1a xfp0a}
+set fine_left {ntap xfp2a xfn2a xfn2b xfp2b}
 set fine_copies_left [lmap slot $fine_left {
+    expr {[string match x* $slot] ? "xl[string range [string map $fine_map $slot] 1 end]" : $slot}
+}]
+set lsb_left {ntap xfp1a xfn1a xfp0a}
+set lsb_copies_left [lmap slot $lsb_left {
     expr {[string match x* $slot] ? "xl[string range [string map $fine_map $slot] 1 end]" : $slot}
 }]
 
@@ -273,8 +278,10 @@ set fine_copies_left [lmap slot $fine_left {
 set rows [list \
     coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
     fine_b p [image_row $fine_copies_left $fine_map] \
+    lsb_b p [image_row $lsb_copies_left $fine_map] \
     coarse p [image_row $coarse_left {/1 /2 /2 /1}] \
     fine p [image_row $fine_left $fine_map] \
+    lsb p [image_row $lsb_left $fine_map] \
     pair_a p {ntap xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2 ntap} \
     pair_b p {ntap dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 ntap} \
     switch n [mirrored_row $switch_left {ptap}] \
