@@ -274,7 +274,8 @@ set lsb_copies_left [lmap slot $lsb_left {
 }]
 
 # Rows, top to bottom. The copies take the outer rows, and the two rows of the
-# input pair sit right above the switches.
+# input pair sit between the switches and the latch, clear of the gate tracks
+# of the switches. The tail device sits in the row next to the latch.
 set rows [list \
     coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
     fine_b p [image_row $fine_copies_left $fine_map] \
@@ -282,9 +283,9 @@ set rows [list \
     coarse p [image_row $coarse_left {/1 /2 /2 /1}] \
     fine p [image_row $fine_left $fine_map] \
     lsb p [image_row $lsb_left $fine_map] \
-    pair_a p {ntap xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2 ntap} \
-    pair_b p {ntap dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 ntap} \
     switch n [mirrored_row $switch_left {ptap}] \
+    pair_a p {ntap dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 ntap} \
+    pair_b p {ntap xtail/1 dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 xtail/2 ntap} \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
     latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
     out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
