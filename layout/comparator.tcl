@@ -240,14 +240,14 @@ proc image_row {left map} {
 
 # Trim rows. Every trim has a part in each half, placed about the centre line
 # like the input pair, and the balance copies take a row of their own, each
-# copy at the mirror place of the device it balances. The halves of xcp and
-# xcn share their tail diffusion, with the inner place alternating between
-# inp and inn from one coarse step to the next.
+# copy at the mirror place of the device it balances. The parts of xcp and
+# xcn in one half share their tail diffusion and their width, with the inner
+# place alternating between inp and inn from one coarse step to the next.
 set coarse_left {ntap}
 set copies_left {ntap}
 set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
 for {set k 6} {$k >= 0} {incr k -1} {
-    set pair [expr {$k % 2 ? [list xcn$k/2 xcp$k/1] : [list xcp$k/1 xcn$k/2]}]
+    set pair [expr {$k % 2 ? [list xcn$k/1 xcp$k/1] : [list xcp$k/1 xcn$k/1]}]
     lappend coarse_left [join $pair +]
     lappend copies_left [join [lmap part $pair { string map {xc xlc /1 /2 /2 /1} $part }] +]
     lappend switch_left xscp$k+xbcn$k
@@ -311,12 +311,12 @@ proc part_size {slot} {
     regexp {^(x[a-z0-9]+)(/([0-9]+))?$} $slot -> base - index
     lassign $device($base) type w l d g s b
     if {[info exists parts($base)]} {
-        # Equal parts, on the 10 nm grid where that keeps the sum within
-        # 0.6 % of the schematic width for LVS, otherwise on the 5 nm grid
+        # Parts on the 10 nm grid, because the generator snaps a finer width.
+        # The first parts take the odd steps, so widths of 5 nm steps come
+        # out 5 nm short.
         set n $parts($base)
-        set unit [expr {round(double($w) / $n / 0.01) * 0.01}]
-        if {abs($unit * $n - $w) > 0.006 * $w} { set unit [expr {round(double($w) / $n / 0.005) * 0.005}] }
-        set w $unit
+        set steps [expr {int($w / 0.01 + 1e-6)}]
+        set w [expr {($steps / $n + ($index <= $steps % $n)) * 0.01}]
     }
     return [list $type [format %.3f $w] $l $d $g $s $b]
 }
