@@ -275,8 +275,7 @@ set lsb_copies_left [lmap slot $lsb_left {
 
 # Rows, top to bottom. The copies take the outer rows, and the two rows of the
 # input pair sit between the switches and the latch, clear of the gate tracks
-# of the switches. The tail device sits in the row next to the latch, and the
-# cross-coupled devices of the output latch meet at the centre line.
+# of the switches. The tail device sits in the row next to the latch.
 set rows [list \
     coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
     fine_b p [image_row $fine_copies_left $fine_map] \
@@ -289,8 +288,8 @@ set rows [list \
     pair_b p {ntap xtail/1 dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 xtail/2 ntap} \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
     latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
-    out_n n [mirrored_row {ptap xclkn/1 xoutpn1 xoutpn2} {}] \
-    out_p p [mirrored_row {ntap xclkp/1 xoutpp1 xoutpp2} {}]]
+    out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
+    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]
 
 # Split devices into equal parts
 foreach {row type slots} $rows {
