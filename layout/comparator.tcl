@@ -242,7 +242,8 @@ proc image_row {left map} {
 # like the input pair, and the balance copies take a row of their own, each
 # copy at the mirror place of the device it balances. The parts of xcp and
 # xcn in one half share their tail diffusion and their width, with the inner
-# place alternating between inp and inn from one coarse step to the next.
+# place alternating between inp and inn from one coarse step to the next. The
+# two switches of one step that sit on intp share their drain.
 set coarse_left {ntap}
 set copies_left {ntap}
 set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
@@ -264,22 +265,26 @@ lappend switch_left ptap xresip
 # the single units of the two sides face each other. The group of four and
 # the smaller groups take separate rows to keep the rows short.
 set fine_map {2a 2c 2b 2d 2c 2a 2d 2b 1a 1b 1b 1a p0a n0a n0a p0a}
+proc fine_copies {left} {
+    global fine_map
+    lmap slot $left {
+        if {[regexp {^xf([pn])([0-9])([a-d])$} [string map $fine_map $slot] -> side k unit]} {
+            fine_copy $side $k $unit
+        } else {
+            set slot
+        }
+    }
+}
 set fine_left {ntap xfp2a xfn2a xfn2b xfp2b}
-set fine_copies_left [lmap slot $fine_left {
-    expr {[string match x* $slot] ? "xl[string range [string map $fine_map $slot] 1 end]" : $slot}
-}]
 set lsb_left {ntap xfp1a xfn1a xfp0a}
-set lsb_copies_left [lmap slot $lsb_left {
-    expr {[string match x* $slot] ? "xl[string range [string map $fine_map $slot] 1 end]" : $slot}
-}]
 
 # Rows, top to bottom. The copies take the outer rows, and the two rows of the
 # input pair sit between the switches and the latch, clear of the gate tracks
 # of the switches. The tail device sits in the row next to the latch.
 set rows [list \
     coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
-    fine_b p [image_row $fine_copies_left $fine_map] \
-    lsb_b p [image_row $lsb_copies_left $fine_map] \
+    fine_b p [image_row [fine_copies $fine_left] $fine_map] \
+    lsb_b p [image_row [fine_copies $lsb_left] $fine_map] \
     coarse p [image_row $coarse_left {/1 /2 /2 /1}] \
     fine p [image_row $fine_left $fine_map] \
     lsb p [image_row $lsb_left $fine_map] \
@@ -311,9 +316,9 @@ proc part_size {slot} {
     regexp {^(x[a-z0-9]+)(/([0-9]+))?$} $slot -> base - index
     lassign $device($base) type w l d g s b
     if {[info exists parts($base)]} {
-        # Parts on the 10 nm grid, because the generator snaps a finer width.
-        # The first parts take the odd steps, so widths of 5 nm steps come
-        # out 5 nm short.
+        # Parts are drawn on the 10 nm grid, because the generator rounds a
+        # finer width. A width that ends in 5 nm comes out 5 nm short, within
+        # the LVS tolerance, and the first parts take any spare 10 nm step.
         set n $parts($base)
         set steps [expr {int($w / 0.01 + 1e-6)}]
         set w [expr {($steps / $n + ($index <= $steps % $n)) * 0.01}]
