@@ -143,7 +143,7 @@ set clock_nets {reset clk}
 
 # Nets that nest with free tracks between them, their trunks clear of others
 set sensitive_nets {intp intn latchp latchn}
-set sensitive_clearance 1.2
+set sensitive_clearance 0.8
 
 # Nets that keep a free track on either side
 set spaced_nets [concat $sensitive_nets tail inp inn latchpb latchnb outp outn reset clk]
@@ -179,11 +179,11 @@ foreach {name type w l d g s b} $devices {
 }
 
 # Mirror partners: each balance copy faces the device it balances, and the
-# latch devices of one side face those of the other
+# latch devices and the single fine units of one side face those of the other
 set latch_partners {
     xcrossp xcrossn xholdp xholdn xreslp xresln xresip xresin xsensepp xsensenp
     xsensepn xsensenn xoutpp1 xoutnp1 xoutpp2 xoutnp2 xoutpn1 xoutnn1 xoutpn2 xoutnn2
-    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2
+    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2 xfp0a xfn0a xlfp0a xlfn0a
 }
 proc partner {slot} {
     global latch_partners
@@ -207,6 +207,10 @@ proc partner {slot} {
     if {[regexp {^xlf([pn])([0-9])/([1-4])$} $slot -> side k unit]} {
         return xf$side$k[format %c [expr {$unit + 96}]]
     }
+    if {[regexp {^(x[a-z0-9]+)/([0-9]+)$} $slot -> base part]} {
+        set image [partner $base]
+        if {$image ne $base} { return $image/$part }
+    }
     return $slot
 }
 
@@ -224,54 +228,81 @@ proc mirrored_row {left centre} {
     return [concat $left $centre $right]
 }
 
-# Trim rows: the trims of inp and the balance copies of inn's trims on the
-# left, their mirror images on the right. The two switches of one step that
-# sit on intp share their drain.
-set coarse_left {ntap}
-set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
-for {set k 6} {$k >= 0} {incr k -1} {
-    lappend coarse_left xcp$k xlcn$k
-    lappend switch_left xscp$k+xbcn$k
-    if {$k == 4} { lappend coarse_left ntap }
-}
-lappend coarse_left ntap
-lappend switch_left ptap xresip
-set fine_units {}
-set fine_copies {}
-foreach {k unit} {0 a 1 a 1 b 2 a 2 b 2 c 2 d} {
-    lappend fine_units xfp$k$unit
-    lappend fine_copies [fine_copy n $k $unit]
+# Right half of a row: the left half reversed, each joined pair reversed and
+# each name mapped to the device or part that takes its mirror place
+proc image_row {left map} {
+    set right {}
+    foreach slot [lreverse $left] {
+        lappend right [join [lmap part [lreverse [split $slot +]] { string map $map $part }] +]
+    }
+    return [concat $left $right]
 }
 
-# Rows, top to bottom. Long fine units take a row of their own with their
-# copies mirrored; short ones share a row with the copies of the other side.
-set fine_pair {dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2}
-if {[lindex $device(xfp0a) 2] > 1.5} {
-    set fine_rows [list \
-        fine_b p [mirrored_row [concat ntap [lrange $fine_copies 0 2] ntap [lrange $fine_copies 3 end] ntap] {}] \
-        fine p [mirrored_row [concat ntap [lrange $fine_units 0 2] ntap [lrange $fine_units 3 end] ntap] $fine_pair]]
-} else {
-    set fine_left {ntap}
-    foreach unit $fine_units copy $fine_copies {
-        lappend fine_left $unit $copy
-        if {$unit eq "xfp1b"} { lappend fine_left ntap }
+# Trim rows. Every trim has a part in each half, placed about the centre line
+# like the input pair, and the balance copies take a row of their own, each
+# copy at the mirror place of the device it balances. The parts of xcp and
+# xcn in one half share their tail diffusion and their width, with the inner
+# place alternating between inp and inn from one coarse step to the next. The
+# two switches of one step that sit on intp share their drain.
+set coarse_left {ntap}
+set copies_left {ntap}
+set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
+for {set k 6} {$k >= 0} {incr k -1} {
+    set pair [expr {$k % 2 ? [list xcn$k/1 xcp$k/1] : [list xcp$k/1 xcn$k/1]}]
+    lappend coarse_left [join $pair +]
+    lappend copies_left [join [lmap part $pair { string map {xc xlc /1 /2 /2 /1} $part }] +]
+    lappend switch_left xscp$k+xbcn$k
+    if {$k == 4} {
+        lappend coarse_left ntap
+        lappend copies_left ntap
     }
-    lappend fine_left ntap
-    set fine_rows [list fine p [mirrored_row $fine_left $fine_pair]]
 }
-set rows [concat $fine_rows [list \
-    coarse p [mirrored_row $coarse_left {xtail/1 dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 xtail/2}] \
+lappend coarse_left ntap
+lappend copies_left ntap
+lappend switch_left ptap xresip
+
+# The fine units of a group sit about the centre line in the same way, and
+# the single units of the two sides face each other. The group of four and
+# the smaller groups take separate rows to keep the rows short.
+set fine_map {2a 2c 2b 2d 2c 2a 2d 2b 1a 1b 1b 1a p0a n0a n0a p0a}
+proc fine_copies {left} {
+    global fine_map
+    lmap slot $left {
+        if {[regexp {^xf([pn])([0-9])([a-d])$} [string map $fine_map $slot] -> side k unit]} {
+            fine_copy $side $k $unit
+        } else {
+            set slot
+        }
+    }
+}
+set fine_left {ntap xfp2a xfn2a xfn2b xfp2b}
+set lsb_left {ntap xfp1a xfn1a xfp0a}
+
+# Rows, top to bottom. The copies take the outer rows, and the two rows of the
+# input pair sit between the switches and the latch, clear of the gate tracks
+# of the switches. The tail device sits in the row next to the latch.
+set rows [list \
+    coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
+    fine_b p [image_row [fine_copies $fine_left] $fine_map] \
+    lsb_b p [image_row [fine_copies $lsb_left] $fine_map] \
+    coarse p [image_row $coarse_left {/1 /2 /2 /1}] \
+    fine p [image_row $fine_left $fine_map] \
+    lsb p [image_row $lsb_left $fine_map] \
     switch n [mirrored_row $switch_left {ptap}] \
+    pair_a p {ntap dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 ntap} \
+    pair_b p {ntap xtail/1 dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 xtail/2 ntap} \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
     latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
     out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
-    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]]
+    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]
 
 # Split devices into equal parts
 foreach {row type slots} $rows {
     foreach slot $slots {
-        if {[regexp {^(x[a-z0-9]+)/[0-9]+$} $slot -> base]} {
-            incr parts($base)
+        foreach member [split $slot +] {
+            if {[regexp {^(x[a-z0-9]+)/[0-9]+$} $member -> base]} {
+                incr parts($base)
+            }
         }
     }
 }
@@ -285,10 +316,12 @@ proc part_size {slot} {
     regexp {^(x[a-z0-9]+)(/([0-9]+))?$} $slot -> base - index
     lassign $device($base) type w l d g s b
     if {[info exists parts($base)]} {
+        # Parts are drawn on the 10 nm grid, because the generator rounds a
+        # finer width. A width that ends in 5 nm comes out 5 nm short, within
+        # the LVS tolerance, and the first parts take any spare 10 nm step.
         set n $parts($base)
-        set unit [expr {floor(double($w) / $n / 0.01 + 1e-6) * 0.01}]
-        if {$index == $n} { set unit [expr {$w - $unit * ($n - 1)}] }
-        set w $unit
+        set steps [expr {int($w / 0.01 + 1e-6)}]
+        set w [expr {($steps / $n + ($index <= $steps % $n)) * 0.01}]
     }
     return [list $type [format %.3f $w] $l $d $g $s $b]
 }
