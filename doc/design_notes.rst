@@ -174,3 +174,95 @@ Fine step too large at ff
    settings change. Not fixed: the fine devices need a span that tracks the coarse step over the
    corners (fine and coarse at the same length, or a fine array split by corner-independent ratios),
    so that overlap at ss and step size at ff can both hold.
+
+Narrow fine units against the corners
+   The 0.15 µm wide fine units of the first cut followed the narrow-width effect, not the pair. In
+   an operating-point deck at each corner (|Vds| = 0.5 V, bulk at vdd, |Vgs| = 0.5 V), the current
+   of a 0.15 × 0.7 µm unit against a 1 × 0.35 µm coarse unit was 0.0715 at ss_1v08_0c, 0.1105 at
+   tt and 0.1445 at ff_1v32_70c, twice as much at ff as at ss. A 0.3 × 3 µm unit gave 0.0772,
+   0.0744 and 0.0700 (−9.3 % from ss to ff), and 0.0879 to 0.0793 (−9.8 %) at |Vgs| = 0.45 V.
+   The fine units are now 0.3 × 3 µm, each its own instance.
+
+Long fine units reversed the fine step
+   With 0.3 × 3 µm units and the drain copies of the first cut as their balance, fine +1 read
+   −2.6 mV at tt and −0.96 mV at ss_1v08_0c (trim bench, schematic). Once the integration node
+   nears the tail, an enabled long unit in triode hands part of its channel capacitance to that
+   node, and that charge grows with W·L while the current falls with L. The balance on the other
+   node is now a gate capacitor per unit, with its gate on that side's input, so that it inverts
+   at the same node voltage as the unit leaves saturation.
+
+Balance length sets the fine step
+   The fine step depends on the length of those gate capacitors, mostly at ff_1v32_70c: 1.5 µm
+   gave 0.5 mV steps at ff and 2.25 µm gave 1.4 mV. At 1.85 µm the largest fine step is 0.99 mV
+   at ss_1v08_0c, 1.11 mV at tt and 0.96 mV at ff_1v32_70c (trim bench, schematic with wire
+   estimates). The capacitive part also halves the fine step from 0 V to 250 mV common mode.
+
+Minimum enable switches filtered the trim
+   0.15 µm switches in front of the groups of two and four fine units made them worth 0.49 and
+   0.40 of a unit each, and the step from fine 3 to fine 4 was 0.04 mV at ss_1v08_0c. The fine
+   switches are now as wide as the units they enable, and the coarse switches about 0.7 of the
+   device width, which raised the coarse step at ss by 10 %.
+
+Coarse step grows with the corner, the fine step hardly does
+   The coarse step grows about 1.6 times from ss_1v08_0c to ff_1v32_70c, the fine step much less,
+   so the overlap is tightest at ff and the range smallest at ss. The coarse widths were cut in
+   steps (0.935 to 2.13 µm down to 0.66 to 1.49 µm), with the middle codes a few percent below equal
+   steps, so that the overlap at ff reaches 1.05 fine steps while the range at ss stays at 43 mV.
+
+Fine step at tt, three attempts
+   The row trim_fine_step (at most 1.0 mV) is missed at tt on the schematic. Each attempt was run
+   with the trim bench at the three corners:
+
+   1. Balance capacitors 1.5 µm long: 0.77 mV at tt, but the step at ff_1v32_70c fell to 0.5 mV
+      and the overlap at ff went negative.
+   2. Balance 1.85 µm and the coarse widths scaled by 0.92: 1.125 mV at tt, overlap 0.41 at ff.
+   3. The coarse steps shaped a further 2 to 2.5 %: overlap 1.05 at ff and range 43.1 mV at ss,
+      with the step at tt still 1.11 mV.
+
+   The fine step needs to be made of current alone (the unit's channel kept off the integration
+   node, for example by a cascode between unit and switch) before it can track the coarse step.
+
+Offset against common mode over the mismatch run
+   The offset bench's mismatch run at tt (8 samples, schematic with wire estimates) separates two
+   causes of about equal size. The raw offset's own change from 0 V to 250 mV fits −0.42 times the
+   raw offset less 0.70 mV, with 0.93 mV of scatter, as the pair leaves saturation at 0 V with the
+   minimum-size latch devices behind it (sample 4: raw −8.6 mV, change +3.6 mV). The trim also
+   shrinks by about 0.5 mV a fine step from 0 V to 250 mV (fine +2 reads 2.14 mV at 0 V and 1.04 mV
+   at 250 mV). The trimmed offset then moves by −1.97 to +2.66 mV to 250 mV and −1.91 to +2.59 mV
+   to 500 mV over samples 1 to 7, against ±1 and ±2 mV. Not mended: the fine array must first be
+   made of current alone (see above), and the latch devices sized for their mismatch.
+
+Comparator core layout
+----------------------
+
+Kit generator at minimum width
+   A 0.15 µm device with the generator's default gate contact puts the contact metal 0.16 µm from
+   the drain metal (rules M1.b, M2.b and V1.b). The gate contact is raised (gate_to_polycont
+   0.40 µm), and where two switches share a drain the inner one goes to 0.95 µm so that the
+   contacts are staggered.
+
+LVS hides uneven splits
+   Integer division in the script split the 6 µm input pair into 1, 1, 1 and 3 µm fingers, and LVS
+   still matched because netgen merges parallel devices. Only the extracted widths showed it. The
+   generator also rounds widths to 10 nm without a message, so split trims are drawn on that grid;
+   the 0.975 and 1.285 µm coarse devices come out 0.51 % and 0.39 % narrow, inside the LVS
+   tolerance.
+
+Wiring asymmetry and the offset
+   Each of these alone moved the offset by more than 4 mV at ss_1v08_0c and 0 V common mode, in a
+   sequence deck on the extracted core: 2.2 fF more on one latch node, and 0.09 fF more reset
+   coupling on one latch node. 0.05 fF of unequal coupling between an integration node and its own
+   latch node gave about 1.5 mV. Pairs of sensitive nets are therefore routed as mirror images,
+   nested between guard tracks, with the clock and sensitive tracks nearest the row.
+
+Decision time of the drawn core
+   The first routed core took 23.2 ns at ss_1v08_0c (comp bench, extracted) against 20 ns, with
+   55 fF of wiring on intp, 78 fF on tail and 14 fF on the latch nodes. Splitting every trim over
+   both halves of the centroid first made it worse (24.7 ns, tail 89 fF), because the tracks
+   joining the halves crossed the centre line. Balance copies in rows of their own, shorter fine
+   rows, the input pair in two short rows between the switches and the latch, and a narrower
+   clearance around sensitive trunks brought it to 17.7 ns in 4818 µm². Moving the output latch's
+   cross-coupled devices to the centre line looked like a 1 ns gain, but it raised the layout
+   offset from 0.5 to 0.75 mV to 1.0 to 1.25 mV, and the 1 mV input of the bench had simply grown
+   larger, so it was taken back. Layout changes are checked with an offset deck as well as the
+   decision time.
