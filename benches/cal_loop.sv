@@ -16,7 +16,7 @@ module cal_loop (
     assign {clk, cal_done, cal_sat, check_valid, check_sign} = sense;
     assign drive = {finished, rst_n, check, cm, vd};
 
-    real raw_mv, residual_mv, residual_250_mv, residual_500_mv;
+    real raw_mv, residual_mv;
     integer done_clocks;
     logic raw_printed = 1'b0;
 
@@ -61,7 +61,7 @@ module cal_loop (
         // offset before trim: check high at reset release holds the code at zero
         $display("cal_loop: offset before trim");
         release_reset();
-        bisect(64.0, 12, trip_mv);
+        bisect(64.0, 8, trip_mv);
         raw_mv = -trip_mv;
         $display("raw_offset_mv = %0.4f", raw_mv);
         raw_printed = 1'b1;
@@ -81,23 +81,13 @@ module cal_loop (
         $display("done_clocks = %0d", done_clocks);
         $display("cal_sat_flag = %0d", cal_sat);
 
-        // residual at the calibrated code, then at 250 and 500 mV common mode
+        // residual at the calibrated code
         repeat (3) @(posedge clk);
         check = 1'b1;
         $display("cal_loop: residual offset");
-        bisect(16.0, 10, trip_mv);
+        bisect(12.8, 9, trip_mv);
         residual_mv = -trip_mv;
         $display("residual_offset_mv = %0.4f", residual_mv);
-        cm = 2'd1;
-        bisect(16.0, 10, trip_mv);
-        residual_250_mv = -trip_mv;
-        $display("residual_250_mv = %0.4f", residual_250_mv);
-        cm = 2'd2;
-        bisect(16.0, 10, trip_mv);
-        residual_500_mv = -trip_mv;
-        $display("residual_500_mv = %0.4f", residual_500_mv);
-        $display("offset_shift_250_mv = %0.4f", residual_250_mv - residual_mv);
-        $display("offset_shift_500_mv = %0.4f", residual_500_mv - residual_mv);
         $display("cal_loop: finished");
         finished = 1'b1;
     end

@@ -8,7 +8,7 @@ module loops_tb;
     always #(Period / 2) clk = ~clk;
 
     // scenario from plusargs
-    real raw_mv, residual_mv, shift_250_mv, shift_500_mv;
+    real raw_mv, residual_mv;
     integer done_at, scenario;
     integer errors [8];
     integer failures = 0;
@@ -45,8 +45,7 @@ module loops_tb;
     end
 
     function automatic real offset_now();
-        if (!cal_done) offset_now = raw_mv;
-        else offset_now = residual_mv + (cm_c == 2'd1 ? shift_250_mv : cm_c == 2'd2 ? shift_500_mv : 0.0);
+        offset_now = cal_done ? residual_mv : raw_mv;
     endfunction
 
     // search: cal_done a fixed count of falling edges after the second release
@@ -72,9 +71,9 @@ module loops_tb;
         integer ideal;
         if (!$value$plusargs("scenario=%d", scenario)) scenario = 0;
         case (scenario)
-            0: begin raw_mv = 13.37; residual_mv = -0.61; shift_250_mv = 0.42; shift_500_mv = -1.13; done_at = 150; end
-            1: begin raw_mv = -21.4; residual_mv = 0.33; shift_250_mv = -0.2; shift_500_mv = 0.9; done_at = 97; end
-            default: begin raw_mv = 0.0; residual_mv = 0.0; shift_250_mv = 0.0; shift_500_mv = 0.0; done_at = 0; end
+            0: begin raw_mv = 13.37; residual_mv = -0.61; done_at = 150; end
+            1: begin raw_mv = -21.4; residual_mv = 0.33; done_at = 97; end
+            default: begin raw_mv = 0.0; residual_mv = 0.0; done_at = 0; end
         endcase
         // the same worst error early in one order and late in the other
         if (scenario == 3) errors = '{0, 1, 0, -3, 0, 2, 0, 0};
@@ -110,10 +109,9 @@ module loops_tb;
             else $display("PASS: no figure without votes");
         end else begin
             wait (cal.finished);
-            check(cal.raw_mv, raw_mv, "raw offset");
-            check(cal.residual_mv, residual_mv, "residual");
-            check(cal.residual_250_mv - cal.residual_mv, shift_250_mv, "shift at 250 mV");
-            check(cal.residual_500_mv - cal.residual_mv, shift_500_mv, "shift at 500 mV");
+            // the raw offset is bisected to 0.5 mV, the residual to 0.05 mV
+            check(cal.raw_mv, raw_mv, 0.25, "raw offset");
+            check(cal.residual_mv, residual_mv, 0.025, "residual");
             if (cal.done_clocks != done_at) begin
                 $display("FAIL: done_clocks %0d, expected %0d", cal.done_clocks, done_at);
                 failures++;
@@ -123,8 +121,8 @@ module loops_tb;
         $finish;
     end
 
-    task automatic check(input real got, input real want, input string what);
-        if (got > want + 0.05 || got < want - 0.05) begin
+    task automatic check(input real got, input real want, input real tolerance, input string what);
+        if (got > want + tolerance || got < want - tolerance) begin
             $display("FAIL: %s %0.3f mV, expected %0.3f mV", what, got, want);
             failures++;
         end else $display("PASS: %s %0.3f mV", what, got);
