@@ -17,23 +17,28 @@ vsource_settle_high source_settle_high 0 pwl(0 0.99 1u 0.99 1.001u 1.0)
 vsource_leak_rise source_leak_rise 0 pwl(0 0 1.5u 0 1.51u 1.0)
 vsource_leak_fall source_leak_fall 0 pwl(0 1.0 1.5u 1.0 1.51u 0)
 
-* one switch per input, 1 kohm source, 10 pF cap_cmim load
-.subckt sample_path source top sample supply
+* one switch per input, 1 kohm source, loaded by the DAC half that it samples onto
+* Every bottom plate sits at vref while sampling, as in the converter.
+.subckt sample_path source top sample supply vref
 rsource source vin 1k
 xswitch vin top sample supply 0 bootstrap_switch
-xload top 0 cap_cmim w=81.6u l=81.6u
+xload top 0 0 0 0 0 0 0 0 0 vref 0 cdac_half
 .ends sample_path
+
+* reference through 10 ohm
+vreference reference_source 0 {vref}
+rreference reference_source vref 10
 
 vsupply_settle_low supply_settle_low 0 {vdd}
 vsupply_settle_mid supply_settle_mid 0 {vdd}
 vsupply_settle_high supply_settle_high 0 {vdd}
 vsupply_leak_rise supply_leak_rise 0 {vdd}
 vsupply_leak_fall supply_leak_fall 0 {vdd}
-xsettle_low source_settle_low top_settle_low sample supply_settle_low sample_path
-xsettle_mid source_settle_mid top_settle_mid sample supply_settle_mid sample_path
-xsettle_high source_settle_high top_settle_high sample supply_settle_high sample_path
-xleak_rise source_leak_rise top_leak_rise sample supply_leak_rise sample_path
-xleak_fall source_leak_fall top_leak_fall sample supply_leak_fall sample_path
+xsettle_low source_settle_low top_settle_low sample supply_settle_low vref sample_path
+xsettle_mid source_settle_mid top_settle_mid sample supply_settle_mid vref sample_path
+xsettle_high source_settle_high top_settle_high sample supply_settle_high vref sample_path
+xleak_rise source_leak_rise top_leak_rise sample supply_leak_rise vref sample_path
+xleak_fall source_leak_fall top_leak_fall sample supply_leak_fall vref sample_path
 
 * start the floating top plates at their inputs
 .ic v(top_settle_low)=0 v(top_settle_mid)=0.5 v(top_settle_high)=0.99 v(top_leak_rise)=0 v(top_leak_fall)=1.0

@@ -19,7 +19,7 @@ xbuffer_track track source_track vdd 0 sg13g2_buf_1
 * gate under test
 xgate clk_sample clk_conv sample_en track comp_en sample comp_clk vdd 0 clock_gate
 
-* loads: both sampling switches and one comparator clock input
+* loads: both sampling switches and the comparator
 vcommon common_source 0 {vcm}
 rcommon_p common_source common_p 1k
 rcommon_n common_source common_n 1k
@@ -27,7 +27,7 @@ xswitch_p common_p top_p sample vdd 0 bootstrap_switch
 xswitch_n common_n top_n sample vdd 0 bootstrap_switch
 xtop_p top_p 0 cap_cmim w=12u l=12u
 xtop_n top_n 0 cap_cmim w=12u l=12u
-ccomparator_clock comp_clk 0 10f $ estimate: comparator clock input, until the comparator exists
+xcomparator top_p top_n comp_clk outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 comparator
 .ic v(top_p)={vcm} v(top_n)={vcm}
 
 .tran 10p 320n 0 25p

@@ -12,15 +12,15 @@ xhold_late_p hold_late sample_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ restore
 xhold_late_n hold_late sample_late vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum width
 
 * bootstrap capacitor
-xboost boost_top boost_bottom cap_cmim w=4.3u l=4.3u $ 28 fF against about 11 fF on the gate, about 0.7 vdd of boost at the top of the input range
+xboost boost_top boost_bottom cap_cmim w=5.2u l=5.2u $ 41 fF, the overdrive at a 1 V input sets tau into the array at ss
 xdivider gate boost_bottom cap_cmim w=1.8u l=1.8u $ 5 fF damps the kick that reaches the gate through xrelease and xconnect
 
 * charge the capacitor in hold
 * xcharge_enable is off while sampling and turns on only after the gate has been released.
 * Left to xcharge alone, vdd would top up the capacitor while the gate is still low, raise the
 * boost at low inputs, and fight the release at turn-off.
-xcharge_enable charge_mid sample_late vdd charge_mid sg13_lv_pmos w=0.3u l=0.13u $ refills 28 fF within the hold phase
-xcharge boost_top gate charge_mid boost_top sg13_lv_pmos w=0.3u l=0.13u $ refills 28 fF within the hold phase
+xcharge_enable charge_mid sample_late vdd charge_mid sg13_lv_pmos w=0.3u l=0.13u $ refills 41 fF within the hold phase
+xcharge boost_top gate charge_mid boost_top sg13_lv_pmos w=0.3u l=0.13u $ refills 41 fF within the hold phase
 
 * pull the bottom plate down after the release
 xbottom_late boost_bottom hold_late bottom_mid vss sg13_lv_nmos w=0.15u l=0.3u $ pulls down only after the gate has reached boost_bottom
@@ -58,7 +58,7 @@ xinput_top vout gate boost_bottom boost_bottom sg13_lv_nmos w=0.15u l=0.13u $ mi
 * The body is boost_bottom, in its own isolbox p-well (the isolbox diodes are not in this
 * schematic). It sits at the input while sampling and at vss in hold. A body tied to vin would
 * forward-bias the drain junction in hold, when the top plate falls below vin during conversion.
-xmain vout gate vin boost_bottom sg13_lv_nmos w=0.4u l=0.13u $ minimum length leaks least in this kit, width set by tau at ss
+xmain vout gate vin boost_bottom sg13_lv_nmos w=1.2u l=0.13u $ minimum length leaks least in this kit, width set by tau into the 24.5 pF array at ss, no wider because of the hold droop at ff
 
 * wire and well loads, estimates
 cwire_top boost_top vss 2f $ estimate: n-wells of three PMOS and wiring

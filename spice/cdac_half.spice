@@ -4,7 +4,7 @@
 
 * unit groups, every unit its own instance for its own mismatch draw
 .subckt cdac_u1 top bottom
-xunit top bottom cap_cmim w=3.6u l=3.6u $ 20.0 fF: 19.4 fF of area and 0.6 fF of edge
+xunit top bottom cap_cmim w=5.6u l=5.6u $ 47.9 fF, about 1.4 times the top-plate parasitic so that a dummy can be placed
 .ends cdac_u1
 .subckt cdac_u2 top bottom
 xlow top bottom cdac_u1
@@ -53,29 +53,30 @@ xbit8 top bottom8 cdac_u256
 * bottom-plate drivers on vref
 * A step settles only when every other bottom plate has been pulled back to its rail, so the
 * upper drivers are sized for the tails they leave on the steps of the bits below them.
-xdrive0_p bottom0 b0 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum, 20 fF settles in a few ns
-xdrive0_n bottom0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, 20 fF settles in a few ns
-xdrive1_p bottom1 b1 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum, 40 fF settles in a few ns
-xdrive1_n bottom1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, 40 fF settles in a few ns
-xdrive2_p bottom2 b2 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum, 80 fF settles in a few ns
-xdrive2_n bottom2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, 80 fF settles in a few ns
+xdrive0_p bottom0 b0 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum, 48 fF settles in a few ns
+xdrive0_n bottom0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, 48 fF settles in a few ns
+xdrive1_p bottom1 b1 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum, 96 fF settles in a few ns
+xdrive1_n bottom1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, 96 fF settles in a few ns
+xdrive2_p bottom2 b2 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum, 192 fF settles in a few ns
+xdrive2_n bottom2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, 192 fF settles in a few ns
 xdrive3_p bottom3 b3 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum
 xdrive3_n bottom3 b3 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xdrive4_p bottom4 b4 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum
 xdrive4_n bottom4 b4 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xdrive5_p bottom5 b5 vref vref sg13_lv_pmos w=0.15u l=0.13u $ minimum, bit 5 settles in 70 ns at ss
 xdrive5_n bottom5 b5 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, bit 5 settles in 70 ns at ss
-xdrive6_p bottom6 b6 vref vref sg13_lv_pmos w=0.25u l=0.13u $ holds 1.3 pF at vref while the upper bits switch
-xdrive6_n bottom6 b6 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, holds 1.3 pF at vss once bit 6 is set
-xdrive7_p bottom7 b7 vref vref sg13_lv_pmos w=0.4u l=0.13u $ bit 7 settles in 145 ns at ss, the slowest step
-xdrive7_n bottom7 b7 vss vss sg13_lv_nmos w=0.2u l=0.13u $ bit 7 settles in 145 ns at ss, the slowest step
-xdrive8_p bottom8 b8 vref vref sg13_lv_pmos w=0.6u l=0.13u $ keeps the tail of 5.1 pF inside 150 ns at ss
-xdrive8_n bottom8 b8 vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeps the tail of 5.1 pF inside 150 ns at ss
+xdrive6_p bottom6 b6 vref vref sg13_lv_pmos w=0.6u l=0.13u $ holds 3.1 pF at vref while the upper bits switch
+xdrive6_n bottom6 b6 vss vss sg13_lv_nmos w=0.36u l=0.13u $ holds 3.1 pF at vss once bit 6 is set
+xdrive7_p bottom7 b7 vref vref sg13_lv_pmos w=0.96u l=0.13u $ bit 7 is the slowest step, scaled with the unit from the 20 fF array
+xdrive7_n bottom7 b7 vss vss sg13_lv_nmos w=0.48u l=0.13u $ bit 7 is the slowest step, scaled with the unit from the 20 fF array
+xdrive8_p bottom8 b8 vref vref sg13_lv_pmos w=1.44u l=0.13u $ keeps the tail of 12.3 pF inside the reset phase at ss
+xdrive8_n bottom8 b8 vss vss sg13_lv_nmos w=0.72u l=0.13u $ keeps the tail of 12.3 pF inside the reset phase at ss
+
+* dummy, one unit less the top-plate parasitic, bottom plate at vss
+xdummy top vss cap_cmim w=3u l=3u $ 14.0 fF, 0.29 unit
 
 * top-plate wiring, estimates
-* No dummy capacitor is placed. The estimated parasitic is already 1.6 units, so one unit less
-* the parasitic leaves nothing to build.
-cstrap top vss 14.4f $ estimate: TopMetal1 strap, 386 um of array edge at 37 aF/um
-crun top vss 3.7f $ estimate: 60 um of 0.5 um Metal4 to the comparator
+cstrap top vss 7.5f $ estimate: sides of the outer column strips and the strip ends against the grounded ring
+crun top vss 1.4f $ estimate: 16 um of TopMetal1 from the array edge to the comparator
 
 .ends cdac_half
