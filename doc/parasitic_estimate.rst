@@ -1,74 +1,85 @@
 Top-plate parasitic estimate
 ============================
 
-Each DAC half carries 511 unit capacitors of 20.0 fF (cap_cmim, 3.6 µm square) on one top
+Each DAC half carries 511 unit capacitors of 47.9 fF (cap_cmim, 5.6 µm square) on one top
 plate. Any capacitance on that plate which the bottom-plate drivers do not switch adds to the
-divisor of every bit weight, so full scale shrinks by the parasitic in units over 512. The design
-review (R2) asks for a dummy capacitor of one unit less this parasitic, so that the plate totals
-512 units. This page gives the estimate, counted from a floor plan sketch, until the drawn
-array can be extracted.
+divisor of every bit weight, so full scale shrinks by the parasitic in units over 512. A dummy
+capacitor of one unit less the parasitic, with its bottom plate on vss, brings the plate to
+512 units. The wiring is estimated from the floor plan below until the array is drawn. The
+comparator input and the sampling switch are measured, because the DAC testbench loads the
+plate with both.
 
 Floor plan
 ----------
 
-The sketch places the units on a 4.2 µm pitch (3.6 µm plate and 0.6 µm gap) in 22 columns of
-24 rows, 92.4 µm by 100.8 µm. The 528 sites hold the 511 units and 17 dummies with grounded
-plates, and a ring of grounded edge dummies one site wide surrounds them. A TopMetal1 strip runs
-over each column and a spine joins the strips on the side that faces the comparator. The
-comparator sits beside the spine and is reached by 60 µm of Metal4, 0.5 µm wide.
+The units sit on a 6.2 µm pitch (5.6 µm plate and 0.6 µm gap) in 22 columns of 24 rows,
+136.4 µm by 148.8 µm. The 528 sites hold the 511 units, the dummy and 16 fill units with
+grounded plates. A ring of grounded edge units one site wide surrounds them, and its top
+plates are contacted by a 1.64 µm TopMetal1 strip along the outer half of the ring.
 
-Inside the array the strap lies over its own top plates and over the unit bottom plates. The
-bottom-plate part moves with the bits and repeats for every unit, so it shows up as a slightly
-larger measured unit and not as parasitic. Only the outer edge of the strap faces fixed nodes
-(substrate and the grounded edge dummies), and that edge is what is counted.
+A 2 µm TopMetal1 strip runs down the middle of each column and stops over the last unit of
+the column, so that its edges lie over its own top plates. A spine across the middle row joins
+the strips. The comparator sits against the middle of one long side of the array, and the spine
+reaches its inputs through 16 µm of 2 µm TopMetal1.
 
 Contributions
 -------------
 
-Wire values are those of the Magic extraction rules of the IHP SG13G2 PDK (TopMetal1 and Metal4
-sections): 5.65 and 8.95 aF/µm² of area, 37.4 and 29.1 aF/µm of perimeter to substrate.
+Wire values are those of the Magic extraction rules of the IHP SG13G2 PDK (TopMetal1 section):
+5.65 aF/µm² of area and 37.4 aF/µm of perimeter to substrate, and a sidewall coupling of
+162.2 aF/µm divided by the spacing plus 0.343 µm.
 
-==================================  ===========================================  =========  =====
-Part                                Counted as                                   fF         units
-==================================  ===========================================  =========  =====
-Comparator input with trim gates    current estimate of the comparator design,   14.0       0.70
-                                    12 to 16 fF per side
-TopMetal1 strap                     386 µm of array edge at 37.4 aF/µm           14.4       0.72
-Run to the comparator               60 µm × 0.5 µm of Metal4, 0.27 fF of area    3.7        0.19
-                                    and 3.49 fF of perimeter
-Sampling switch, open               drain junctions and overlaps of xmain and    0.5        0.02
-                                    xinput_top, from the device models
-Total                                                                            32.6       1.63
-==================================  ===========================================  =========  =====
+A strip edge over its own top plate is shielded by that plate and is not counted. The bottom
+plates under the strips move with the bits and repeat for every unit, so they appear as a
+slightly larger measured unit and not as parasitic.
 
-The strap and the run are in cdac_half as the plain capacitors cstrap and crun, marked as
-estimates. The comparator input is a 14 fF capacitor in the DAC testbench until the comparator
-exists, and the switch contributes through the bootstrap_switch instance in that testbench.
+==============================  ================================================  ======  =====
+Part                            Counted as                                        fF      units
+==============================  ================================================  ======  =====
+Column strips against the ring  2 × 148.8 µm of outer strip side and 44 strip     9.3     0.19
+                                ends of 2 µm, 6.36 µm from the ring strip
+                                (24.2 aF/µm)
+Spine over the gaps             21 gaps of 0.6 µm × 2 µm, area only               0.1     0.00
+Run to the comparator           16 µm × 2 µm, 0.18 fF of area and 1.21 fF of      1.4     0.03
+                                perimeter
+Sampling switch, open           junctions and overlaps of xmain (1.2 µm) and      1.3     0.03
+                                xinput_top, measured with the comparator below
+Comparator input                measured, see below                               24.7    0.52
+Total at tt                                                                       36.8    0.77
+==============================  ================================================  ======  =====
+
+The strips and the run are in cdac_half as the plain capacitors cstrap (9.5 fF, strips and
+spine) and crun (1.4 fF), marked as estimates.
 
 Measured in the DAC testbench
 -----------------------------
 
-The testbench switches each bit and reads the top-plate step against vref. The unit weight is
-the mean over all 511 units, and the plate total in units is its inverse.
+The testbench clocks the comparator through the clock gate as in the converter, with the trim
+at code zero, and switches each bit of the p half at a falling clock edge. The top-plate level
+is read at the end of every reset phase. Each level is carried to the bit edge along its own
+drift over the neighbouring period, because the open switch leaks into a plate near 0 V by up
+to 0.1 mV a period at ff. The unit weight is the mean over all 511 units, and the plate total
+in units is its inverse.
 
-=============  ===========  ===============
-Corner         total_units  parasitic_units
-=============  ===========  ===============
-tt             512.63       1.63
-ss_1v08_0c     512.49       1.49
-ff_1v32_70c    512.82       1.82
-=============  ===========  ===============
+=============  ======================  ========  ==========
+Corner         parasitic plus dummy    dummy     parasitic
+=============  ======================  ========  ==========
+tt             to be measured          0.29      to be measured
+ss_1v08_0c     to be measured          0.29      to be measured
+ff_1v32_70c    to be measured          0.29      to be measured
+=============  ======================  ========  ==========
 
-Dummy capacitor
----------------
+The dummy in units is the ratio of the two cap_cmim instances. Their area terms follow the
+capacitor corner together and their edge terms do not, so the ratio changes by less than
+0.001 unit over the corners.
 
-One unit less the parasitic is −0.63 units, so no dummy can be built and none is placed. The
-plate then totals 512.63 units at tt instead of 512, and the budget of 1 ± 0.1 units for
-parasitic plus dummy is not met. Full scale shrinks by 0.63 units, which moves the end codes by
-about 0.6 LSB.
+Corner spread
+-------------
 
-The estimate also moves with the corner. The units follow the ±10 % capacitor corner of the kit
-while the wire estimates, being plain capacitors, do not, so the parasitic spans 1.49 to 1.82
-units. An exact dummy at tt would still leave about ±0.17 units at the corners.
+The units follow the ±10 % capacitor corner of the kit while the wiring estimates, being plain
+capacitors, do not, and the comparator input depends on the device corner. The parasitic in
+units therefore moves with the corner, and the dummy can only centre it. The specification's
+band of 1 ± 0.1 unit holds at every corner only while the parasitic moves by less than about
+0.2 unit from ss to ff.
 
 The extracted figure replaces this estimate once the array and the comparator are drawn.

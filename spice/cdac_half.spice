@@ -73,10 +73,10 @@ xdrive8_p bottom8 b8 vref vref sg13_lv_pmos w=1.44u l=0.13u $ keeps the tail of 
 xdrive8_n bottom8 b8 vss vss sg13_lv_nmos w=0.72u l=0.13u $ keeps the tail of 12.3 pF inside the reset phase at ss
 
 * dummy, one unit less the top-plate parasitic, bottom plate at vss
-xdummy top vss cap_cmim w=3u l=3u $ 14.0 fF, 0.29 unit
+xdummy top vss cap_cmim w=1.9u l=1.9u $ 5.7 fF, 0.12 unit, centres the measured parasitic between ss and ff
 
 * top-plate wiring, estimates
-cstrap top vss 7.5f $ estimate: sides of the outer column strips and the strip ends against the grounded ring
-crun top vss 1.4f $ estimate: 16 um of TopMetal1 from the array edge to the comparator
+cstrap top vss 9.5f $ estimate: sides and ends of the column strips against the grounded ring, and the spine over the gaps
+crun top vss 1.4f $ estimate: 16 um of 2 um TopMetal1 from the array edge to the comparator
 
 .ends cdac_half
