@@ -4,8 +4,8 @@ Top-plate parasitic estimate
 Each DAC half carries 511 unit capacitors of 47.9 fF (cap_cmim, 5.6 µm square) on one top
 plate. Any capacitance on that plate which the bottom-plate drivers do not switch adds to the
 divisor of every bit weight, so full scale shrinks by the parasitic in units over 512. A dummy
-capacitor of one unit less the parasitic, with its bottom plate on vss, brings the plate to
-512 units. The wiring is estimated from the floor plan below until the array is drawn. The
+capacitor of about one unit less the parasitic (cap_cmim, 1.9 µm square, 5.7 fF), with its
+bottom plate on vss, brings the plate to 512 units. The wiring is estimated from the floor plan below until the array is drawn. The
 comparator input and the sampling switch are measured, because the DAC testbench loads the
 plate with both.
 
@@ -42,10 +42,9 @@ Column strips against the ring  2 × 148.8 µm of outer strip side and 44 strip 
 Spine over the gaps             21 gaps of 0.6 µm × 2 µm, area only               0.1     0.00
 Run to the comparator           16 µm × 2 µm, 0.18 fF of area and 1.21 fF of      1.4     0.03
                                 perimeter
-Sampling switch, open           junctions and overlaps of xmain (1.2 µm) and      1.3     0.03
-                                xinput_top, measured with the comparator below
-Comparator input                measured, see below                               24.7    0.52
-Total at tt                                                                       36.8    0.77
+Sampling switch and comparator  measured at tt, the total less the wiring         31.0    0.65
+                                above
+Total at tt                                                                       41.8    0.87
 ==============================  ================================================  ======  =====
 
 The strips and the run are in cdac_half as the plain capacitors cstrap (9.5 fF, strips and
@@ -64,9 +63,9 @@ in units is its inverse.
 =============  ======================  ========  ==========
 Corner         parasitic plus dummy    dummy     parasitic
 =============  ======================  ========  ==========
-tt             to be measured          0.29      to be measured
-ss_1v08_0c     to be measured          0.29      to be measured
-ff_1v32_70c    to be measured          0.29      to be measured
+tt             0.992                   0.119     0.873
+ss_1v08_0c     0.921                   0.119     0.802
+ff_1v32_70c    1.085                   0.119     0.966
 =============  ======================  ========  ==========
 
 The dummy in units is the ratio of the two cap_cmim instances. Their area terms follow the
@@ -78,8 +77,11 @@ Corner spread
 
 The units follow the ±10 % capacitor corner of the kit while the wiring estimates, being plain
 capacitors, do not, and the comparator input depends on the device corner. The parasitic in
-units therefore moves with the corner, and the dummy can only centre it. The specification's
-band of 1 ± 0.1 unit holds at every corner only while the parasitic moves by less than about
-0.2 unit from ss to ff.
+units therefore moves with the corner (0.802 to 0.966 unit, −8 % and +11 % about tt), and the
+dummy can only centre it. It is sized for the middle of the ss and ff figures, not for tt, which
+leaves 0.021 unit to the lower bound at ss and 0.015 unit to the upper bound at ff. The band of
+1 ± 0.1 unit holds at every corner only while the parasitic moves by less than 0.2 unit from ss
+to ff. A comparator input that grows by more than about 0.5 fF must be followed by a new dummy,
+and by a larger unit if the spread grows.
 
 The extracted figure replaces this estimate once the array and the comparator are drawn.
