@@ -58,11 +58,8 @@ xadc vinp vinn vref vdd vss clk_sample clk_conv sample_en track comp_en
 .ic v(xadc.topp)={vcm} v(xadc.topn)={vcm}
 
 * Solver settings of the whole-converter benches. Gear with more iterations a step
-* rides through the latch's regeneration, and the shunt resistors keep nodes behind open
-* switches defined. ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present,
-* which takes about 130 steps a comparator decision; xtrtol=7 gives the analog part its
-* default truncation-error tolerance back and cuts the CPU time of these benches by about
-* half, while the bridges still place a breakpoint at every digital edge. The rest keep
+* rides through the latch's regeneration; the shunt resistors keep nodes behind open
+* switches defined; trtol stays at the 1 that ngspice sets with XSPICE. The rest keep
 * ngspice from stopping with "timestep too small" at a regenerating decision (see the
 * design notes): XSPICE limits how far an analog input of a code model (the
 * adc_bridge) may move between Newton iterations, by default a quarter of its value
@@ -70,4 +67,4 @@ xadc vinp vinn vref vdd vss clk_sample clk_conv sample_en track comp_en
 * convabsstep at 100 leave that input free (it draws no current); cshunt adds 10 aF
 * from every node to ground, a few percent of the gate capacitance of the smallest
 * device, which removed most of the stops that remained.
-.options method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100 xtrtol=7
+.options method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
