@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand calculation against the
 specification and the locked limits. The table keeps each fault that was found, its fix and the test
-or run that covers it. A second reading of the plan later added the cases S1 to S3. "Open" marks what is
+or run that covers it. A second reading of the plan later added the cases S1 to S3, and a review of the
+first whole converter, on its netlists, a clean CI run and short device decks, added D1 to D8. "Open" marks what is
 not built or not met yet; every such item also stands in ``signoff/pending``.
 
 .. list-table::
@@ -119,3 +120,72 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        switch_device_voltage gates every pair of terminals at every corner. At ff_1v32_70c the
        largest pair is 1.393 V against 1.452 V (signoff sim bootstrap --corner ff_1v32_70c,
        schematic).
+   * - D1
+     - serious
+     - The fine trim units were 0.15 µm wide, so the narrow-width effect moved them against the
+       coarse devices by a factor of 1.9 from ss to ff: the fine step reached 1.68 mV at ff
+       (residual −1.67 mV) while the overlap at ss fell to 0.68 of a step.
+     - Fine units 0.3 × 3 µm, each its own instance, coarse devices at the pair's length; a
+       fine step of at most 1.0 mV at every corner as a project row.
+     - Operating-point deck a corner: the 0.3 × 3 µm unit against a 1 × 0.35 µm coarse unit moves
+       by −9.3 % from ss to ff (the old unit by +102 %). Trim bench rows trim_overlap and
+       trim_fine_step at every corner; cal rows residual_offset and residual_offset_mismatch.
+       Open: trim_fine_step is missed at tt (1.11 mV on the schematic), see the design notes.
+   * - D2
+     - serious
+     - The trimmed offset moved with common mode over the mismatch run (−4.5 mV to 250 mV in one
+       sample), which the rows at the corners, with no mismatch and code zero, could not see.
+     - Offset bench with the controller, at 0, 250 and 500 mV; the two rows moved onto it, with
+       mismatch variants over 8 samples. Mend the larger of the comparator's own change and the
+       trim's shrink.
+     - Offset bench rows trimmed_offset_250mv and trimmed_offset_vcm at the corners, and their
+       _mismatch rows. Open: the mismatch rows are missed. The run separates two causes of
+       about equal size (the raw offset's change, about −0.42 times itself, and a trim shrink of
+       0.5 mV a fine step); neither is mended yet.
+   * - D3
+     - serious
+     - The top-plate parasitic was 1.49 to 1.82 units, so no dummy could be placed, and the DAC
+       and switch benches loaded the plate with fixed capacitors.
+     - Unit of 47.9 fF with a dummy of 0.119 unit, shorter strap, switch and drivers of bits 6 to
+       8 resized; the DAC bench loads its plate with the comparator and the bootstrap bench with
+       the array.
+     - DAC bench row dac_parasitic, bootstrap rows switch_settling and hold_droop, dac_settling,
+       power and dc. Open: on the comparator's schematic alone the row held at every corner
+       (0.921 to 1.085), but the drawn core adds about 41 fF of input wiring, see
+       ``signoff/pending``.
+   * - D4
+     - serious
+     - Mismatch sample 3 of the cal bench stopped in ngspice with every node NaN, and the trim
+       bench restarted its search after such stops.
+     - Find the first NaN in a short deck and fix it at its cause; drop the restart.
+     - Every mismatch sample of cal and offset gives a value; trim passes in one attempt. Open:
+       the cause was not found. A deck started at the stop from every saved node voltage runs
+       through, so the stop depends on the solver's history, and the trim bench still resumes
+       its search after a stop.
+   * - D5
+     - serious
+     - cal took 25 CPU minutes a run, dc 12 and power 9, and CI 37 to 40 minutes before the
+       drawn core.
+     - cal keeps only the locked figures; the offset against common mode moves to the offset
+       bench; trim measures only the trip points its rows use. Budgets: cal 15, dc 10, power 10,
+       trim 4, offset 3 CPU minutes at tt.
+     - Timed runs in the datasheet; CI's duration in the closing note. Open: cal, dc, power and
+       offset are over their budgets.
+   * - D6
+     - moderate
+     - rst_n reaches the controller's flip-flops with no synchroniser.
+     - Asynchronous assertion, release through two flip-flops on clk_conv.
+     - Open: belongs to the controller work that follows, with a logic bench case releasing reset
+       at each phase of clk_conv.
+   * - D7
+     - serious
+     - The planted circuit fault lengthened the comparator tail in its schematic, which is no
+       longer simulated once the core is drawn.
+     - The schematic slip moves into signoff/comparator.toml, where LVS catches it, beside a
+       layout slip (a balance switch drain entered on the wrong integration node).
+     - signoff's fault check on signoff/comparator.toml: both caught by lvs.
+   * - D8
+     - moderate
+     - Nothing measures how linear the sampling is at a near-Nyquist tone.
+     - A sampling bench printing the SNDR of the held samples as a project row.
+     - Open: belongs to the model work that follows.
