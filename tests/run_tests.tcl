@@ -45,6 +45,37 @@ foreach {scenario name} $scenarios {
     result $name $ok [join [lsearch -all -inline [split $output \n] FAIL*] "; "]
 }
 
+# Build the offset bench loop with its known-answer testbench
+set image [file join $work offset_loop.vvp]
+puts "compiling the offset loop tests"
+if {[catch {exec iverilog -g2012 -s offset_loop_tb -o $image \
+        [file join $root tests offset_loop_tb.sv] \
+        [file join $root benches offset_loop.sv] 2>@1} message]} {
+    puts $message
+    result "offset loop compile" 0 "iverilog failed"
+    exit 1
+}
+
+# Run each scenario: two sets of planted offsets, no cal_done, cal_sat
+set scenarios {
+    0 "offset loop, shifts of both signs"
+    1 "offset loop, large raw offset"
+    2 "offset loop, search never finishes"
+    3 "offset loop, search saturates"
+}
+foreach {scenario name} $scenarios {
+    set status [catch {exec vvp -n $image +scenario=$scenario 2>@1} output]
+    set ok [expr {$status == 0 && [regexp "scenario $scenario: 0 failures" $output]
+                  && ![regexp {FAIL} $output]}]
+    set printed [regexp {offset_shift_(250|500)_mv = } $output]
+    if {$scenario >= 2} {
+        set ok [expr {$ok && !$printed}]
+    } else {
+        set ok [expr {$ok && $printed}]
+    }
+    result $name $ok [join [lsearch -all -inline [split $output \n] FAIL*] "; "]
+}
+
 # Logic bench script: clean tree, broken compile and missing figure
 puts "running the logic bench script tests"
 set status [catch {exec tclsh [file join $root tests test_logic.tcl] 2>@1} output]
