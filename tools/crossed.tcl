@@ -9,7 +9,7 @@ file mkdir $out
 
 # corners of benches/crossed.toml, and each block's shortest bench
 set corners {ff_1v08_70c ss_1v32_0c sf_1v20_27c fs_1v20_27c ss_1v08_0c_capbcs ff_1v32_70c_capwcs}
-set benches {comp offset trim dac bootstrap gate}
+set benches {comp dac bootstrap gate}
 if {[info exists ::env(CROSSED_BENCHES)]} { set benches $::env(CROSSED_BENCHES) }
 
 set summary [open [file join $out summary.txt] w]

@@ -1,7 +1,8 @@
 """Datasheet plots from bench logs.
 
-Generates doc/trim_table.png from a trim bench log and doc/dc_codes.png from a dc bench log.
-Usage: python3 tools/plots.py TRIM_LOG DC_LOG LABEL
+Generates doc/trim_table.png from the trim bench's logs at the three corners and doc/dc_codes.png
+from a dc bench log.
+Usage: python3 tools/plots.py TRIM_LOG_TT TRIM_LOG_SS TRIM_LOG_FF DC_LOG LABEL
 """
 import re
 import sys
@@ -13,11 +14,10 @@ import matplotlib.pyplot as plt
 
 def trim_levels(path):
     levels = {}
-    pattern = re.compile(r"table cm (\d+) mV coarse (-?\d+) fine (-?\d+) trip (-?[\d.]+) mV")
+    pattern = re.compile(r"^table coarse (-?\d+) fine (-?\d+) trip (-?[\d.]+) mV", re.M)
     with open(path, errors="replace") as log:
         for match in pattern.finditer(log.read()):
-            cm, coarse, fine, trip = int(match[1]), int(match[2]), int(match[3]), float(match[4])
-            levels[(cm, coarse, fine)] = trip
+            levels[(int(match[1]), int(match[2]))] = float(match[3])
     if not levels:
         raise SystemExit(f"{path}: no trim table lines")
     return levels
@@ -34,20 +34,21 @@ def dc_codes(path):
 
 
 def main():
-    trim_log, dc_log, label = sys.argv[1:4]
+    if len(sys.argv) != 6:
+        raise SystemExit(__doc__)
+    trim_logs = dict(zip(("tt", "ss_1v08_0c", "ff_1v32_70c"), sys.argv[1:4]))
+    dc_log, label = sys.argv[4:6]
 
-    # trim levels against coarse code, fine at its ends and at zero
-    levels = trim_levels(trim_log)
+    # trim levels against coarse code, fine at its two ends, each corner
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for cm, colour in ((0, "tab:blue"), (250, "tab:orange"), (500, "tab:green")):
-        for fine, style in ((-7, ":"), (0, "-"), (7, "--")):
-            points = sorted((c, t) for (m, c, f), t in levels.items() if m == cm and f == fine)
-            if points:
-                axes.plot(*zip(*points), style, color=colour, marker=".",
-                          label=f"{cm} mV, fine {fine:+d}")
+    for (corner, path), colour in zip(trim_logs.items(), ("tab:blue", "tab:orange", "tab:green")):
+        levels = trim_levels(path)
+        for fine, style in ((-7, ":"), (7, "--")):
+            points = sorted((c, t) for (c, f), t in levels.items() if f == fine)
+            axes.plot(*zip(*points), style, color=colour, marker=".", label=f"{corner}, fine {fine:+d}")
     axes.set_xlabel("coarse code")
-    axes.set_ylabel("trip point shift (mV)")
-    axes.set_title(f"Trim levels, schematic, {label}")
+    axes.set_ylabel("trip point (mV)")
+    axes.set_title(f"Trim levels at 0 V common mode, {label}")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6, ncol=3)
     figure.tight_layout()
@@ -63,7 +64,7 @@ def main():
     axes.set_xlabel("expected code (bin centre input)")
     axes.set_ylabel("code error (LSB)")
     axes.set_ylim(-2.5, 2.5)
-    axes.set_title(f"DC inputs after calibration, schematic, {label}")
+    axes.set_title(f"DC inputs after calibration, {label}")
     figure.tight_layout()
     figure.savefig("doc/dc_codes.png")
 
