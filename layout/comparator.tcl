@@ -278,17 +278,19 @@ proc fine_copies {left} {
 set fine_left {ntap xfp2a xfn2a xfn2b xfp2b}
 set lsb_left {ntap xfp1a xfn1a xfp0a}
 
-# Rows, top to bottom. The copies take the outer rows, and the two rows of the
-# input pair sit between the switches and the latch, clear of the gate tracks
-# of the switches. The tail device sits in the row next to the latch.
+# Rows, top to bottom. The switch row sits between the copies and the trims,
+# the copies in reverse order above it, so that each trim drain and its
+# balance node reach the switch row across the same number of rows. The two
+# rows of the input pair sit between the trims and the latch, and the tail
+# device sits in the row next to the latch.
 set rows [list \
-    coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
-    fine_b p [image_row [fine_copies $fine_left] $fine_map] \
     lsb_b p [image_row [fine_copies $lsb_left] $fine_map] \
+    fine_b p [image_row [fine_copies $fine_left] $fine_map] \
+    coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
+    switch n [mirrored_row $switch_left {ptap}] \
     coarse p [image_row $coarse_left {/1 /2 /2 /1}] \
     fine p [image_row $fine_left $fine_map] \
     lsb p [image_row $lsb_left $fine_map] \
-    switch n [mirrored_row $switch_left {ptap}] \
     pair_a p {ntap dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 ntap} \
     pair_b p {ntap xtail/1 dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 xtail/2 ntap} \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
