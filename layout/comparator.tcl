@@ -131,6 +131,15 @@ set ports {inp inn clk outp outn cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4
 # Mirror pairs that cross the centre line, the most sensitive first
 set crossing_order {latchp latchn intp intn}
 
+# Each trim drain and its balance node nest in the same way, and the stubs of
+# the one nearer the row run on to the depth of the other, so that both cross
+# the same tracks
+set trim_nets {}
+foreach k {0 1 2} { lappend trim_nets finep$k loadfp$k finen$k loadfn$k }
+foreach k {0 1 2 3 4 5 6} { lappend trim_nets coarsep$k loadcp$k coarsen$k loadcn$k }
+lappend crossing_order {*}$trim_nets
+set nest_image {}
+
 # Other pairs that get mirrored trunks
 set mirror_pairs {inp inn outp outn latchpb latchnb}
 
@@ -179,11 +188,11 @@ foreach {name type w l d g s b} $devices {
 }
 
 # Mirror partners: each balance copy faces the device it balances, and the
-# latch devices and the single fine units of one side face those of the other
+# latch devices of one side face those of the other
 set latch_partners {
     xcrossp xcrossn xholdp xholdn xreslp xresln xresip xresin xsensepp xsensenp
     xsensepn xsensenn xoutpp1 xoutnp1 xoutpp2 xoutnp2 xoutpn1 xoutnn1 xoutpn2 xoutnn2
-    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2 xfp0a xfn0a xlfp0a xlfn0a
+    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2
 }
 proc partner {slot} {
     global latch_partners
@@ -228,69 +237,39 @@ proc mirrored_row {left centre} {
     return [concat $left $centre $right]
 }
 
-# Right half of a row: the left half reversed, each joined pair reversed and
-# each name mapped to the device or part that takes its mirror place
-proc image_row {left map} {
-    set right {}
-    foreach slot [lreverse $left] {
-        lappend right [join [lmap part [lreverse [split $slot +]] { string map $map $part }] +]
-    }
-    return [concat $left $right]
-}
-
 # Trim rows. Every trim has a part in each half, placed about the centre line
-# like the input pair, and the balance copies take a row of their own, each
-# copy at the mirror place of the device it balances. The parts of xcp and
-# xcn in one half share their tail diffusion and their width, with the inner
-# place alternating between inp and inn from one coarse step to the next. The
-# two switches of one step that sit on intp share their drain.
+# like the input pair, and each balance copy takes the mirror place of the
+# part it balances in the same row, so that a trim drain and its balance node
+# are mirror images from the row to the switch. The parts of xcp and xcn in
+# one half share their tail diffusion and their width, with the inner place
+# alternating between inp and inn from one coarse step to the next. The two
+# switches of one step that sit on intp share their drain.
 set coarse_left {ntap}
-set copies_left {ntap}
+set coarse_low_left {ntap}
 set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
 for {set k 6} {$k >= 0} {incr k -1} {
     set pair [expr {$k % 2 ? [list xcn$k/1 xcp$k/1] : [list xcp$k/1 xcn$k/1]}]
-    lappend coarse_left [join $pair +]
-    lappend copies_left [join [lmap part $pair { string map {xc xlc /1 /2 /2 /1} $part }] +]
+    set copy [lmap part [lreverse $pair] { string map {xc xlc /1 /2} $part }]
+    set row [expr {$k >= 4 ? "coarse_left" : "coarse_low_left"}]
+    lappend $row [join $pair +] [join $copy +]
     lappend switch_left xscp$k+xbcn$k
-    if {$k == 4} {
-        lappend coarse_left ntap
-        lappend copies_left ntap
-    }
 }
-lappend coarse_left ntap
-lappend copies_left ntap
 lappend switch_left ptap xresip
 
-# The fine units of a group sit about the centre line in the same way, and
-# the single units of the two sides face each other. The group of four and
-# the smaller groups take separate rows to keep the rows short.
-set fine_map {2a 2c 2b 2d 2c 2a 2d 2b 1a 1b 1b 1a p0a n0a n0a p0a}
-proc fine_copies {left} {
-    global fine_map
-    lmap slot $left {
-        if {[regexp {^xf([pn])([0-9])([a-d])$} [string map $fine_map $slot] -> side k unit]} {
-            fine_copy $side $k $unit
-        } else {
-            set slot
-        }
-    }
-}
-set fine_left {ntap xfp2a xfn2a xfn2b xfp2b}
-set lsb_left {ntap xfp1a xfn1a xfp0a}
+# The fine units of a group alternate with the copies of the units of the
+# other half, and the single units of the two sides sit beside the centre line.
+set fine_left {ntap xfp2a xfn2a xlfn2b xlfp2b xfp2c xfn2c xlfn2d xlfp2d}
+set lsb_left {ntap xfp1a xfn1a xlfn1b xlfp1b xfp0a xlfn0a}
 
-# Rows, top to bottom. The switch row sits between the copies and the trims,
-# the copies in reverse order above it, so that each trim drain and its
-# balance node reach the switch row across the same number of rows. The two
-# rows of the input pair sit between the trims and the latch, and the tail
+# Rows, top to bottom. The two rows of the input pair sit between the
+# switches and the latch, clear of the gate tracks of the switches. The tail
 # device sits in the row next to the latch.
 set rows [list \
-    lsb_b p [image_row [fine_copies $lsb_left] $fine_map] \
-    fine_b p [image_row [fine_copies $fine_left] $fine_map] \
-    coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
+    coarse p [mirrored_row $coarse_left {ntap}] \
+    coarse_low p [mirrored_row $coarse_low_left {ntap}] \
+    fine p [mirrored_row $fine_left {ntap}] \
+    lsb p [mirrored_row $lsb_left {ntap}] \
     switch n [mirrored_row $switch_left {ptap}] \
-    coarse p [image_row $coarse_left {/1 /2 /2 /1}] \
-    fine p [image_row $fine_left $fine_map] \
-    lsb p [image_row $lsb_left $fine_map] \
     pair_a p {ntap dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 ntap} \
     pair_b p {ntap xtail/1 dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 xtail/2 ntap} \
     latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
@@ -474,6 +453,7 @@ set channels {}
 foreach row $row_names { lappend channels gate_$row diff_$row }
 
 set row_shapes {}
+set straps {}
 foreach row $row_names {
     set top 0
     set items {}
@@ -498,10 +478,22 @@ foreach row $row_names {
             # mirror the right half so that both halves face the centre line alike
             if {$centre > 0.01} { lassign [list $s $d] d s }
             lappend placements [list $cell $origin $lift $outline $well]
-            lappend terminals [list diff [expr {$origin + [stripe_offset $left]}] \
-                [expr {$lift + [lindex $left 1] + 0.1}] $d [list $origin $lift $pad_left]]
-            lappend terminals [list diff [expr {$origin + [stripe_offset $right]}] \
-                [expr {$lift + [lindex $right 1] + 0.1}] $s [list $origin $lift $pad_right]]
+            set outer [expr {$centre > 0.01 ? "right" : "left"}]
+            set strapped [expr {$d eq $s && [string match xlf* $slot]}]
+            if {$strapped} {
+                # A fine copy has its drain and source on one net. They are
+                # strapped in metal1 below the device and only the outer side
+                # goes down to the channel, like the drain of the unit it balances.
+                lappend straps $row $origin $lift $pad_left $pad_right [expr {$outer eq "left" ? $right : $left}]
+            }
+            if {!$strapped || $outer eq "left"} {
+                lappend terminals [list diff [expr {$origin + [stripe_offset $left]}] \
+                    [expr {$lift + [lindex $left 1] + 0.1}] $d [list $origin $lift $pad_left]]
+            }
+            if {!$strapped || $outer eq "right"} {
+                lappend terminals [list diff [expr {$origin + [stripe_offset $right]}] \
+                    [expr {$lift + [lindex $right 1] + 0.1}] $s [list $origin $lift $pad_right]]
+            }
             lappend terminals [list gate [expr {$origin + [stripe_offset $gate]}] \
                 [expr {$lift + [lindex $gate 3] - 0.1}] $g {}]
         } else {
@@ -699,6 +691,17 @@ foreach channel $channels {
             dict set spans $net [list [expr {-$m}] $m]
         }
     }
+    # a trim drain and its balance node take mirrored spans, which the
+    # shorter copies of the fine units would otherwise miss by a few tenths
+    foreach {net image} $trim_nets {
+        if {![dict exists $spans $net] || ![dict exists $spans $image]} continue
+        lassign [dict get $spans $net] x1 x2
+        lassign [dict get $spans $image] y1 y2
+        set low [expr {min($x1, -$y2)}]
+        set high [expr {max($x2, -$y1)}]
+        dict set spans $net [list $low $high]
+        dict set spans $image [list [expr {-$high}] [expr {-$low}]]
+    }
     set drawn_spans $spans
     foreach {net image} $crossing_order {
         if {![dict exists $spans $net] || ![dict exists $spans $image]} continue
@@ -748,6 +751,10 @@ foreach channel $channels {
             lassign [list $image $net] net image
         }
         lappend pairs $net $image
+        if {[lsearch -exact $trim_nets $net] >= 0} {
+            dict set nest_image $channel $net $image
+            dict set nest_image $channel $image $net
+        }
     }
     set nest {}
     set outer_sensitive 0
@@ -895,12 +902,17 @@ dict for {channel nets} $track_y {
 
 # Draw a vertical metal2 stub with a via2 onto its track
 proc stub {channel net x y_from} {
-    global track_y
+    global track_y nest_image
     set ty [lindex [dict get $track_y $channel $net] 0]
-    if {$ty < $y_from} {
-        draw metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $y_from
+    set reach $ty
+    if {[dict exists $nest_image $channel $net]} {
+        set other [lindex [dict get $track_y $channel [dict get $nest_image $channel $net]] 0]
+        if {abs($other - $y_from) > abs($ty - $y_from)} { set reach $other }
+    }
+    if {$reach < $y_from} {
+        draw metal2 [expr {$x - 0.1}] [expr {$reach - 0.15}] [expr {$x + 0.1}] $y_from
     } else {
-        draw metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$ty + 0.15}]
+        draw metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$reach + 0.15}]
     }
     draw via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
 }
@@ -952,6 +964,23 @@ foreach {row type slots} $rows {
                     [expr {$origin + $px2}] [expr {$bottom + $lift + $py2}]
             }
         }
+    }
+
+    # strap the fine copies
+    foreach {strap_row origin lift pad_left pad_right inner} $straps {
+        if {$strap_row ne $row} continue
+        # lengthen the metal2 of the inner side, which has no stub, to the minimum area
+        lassign $inner ix1 iy1 ix2 iy2
+        set length [expr {max($iy2 - $iy1, 0.16 / ($ix2 - $ix1))}]
+        draw metal2 [expr {$origin + $ix1}] [expr {$bottom + $lift + $iy2 - $length}] \
+            [expr {$origin + $ix2}] [expr {$bottom + $lift + $iy2}]
+        lassign $pad_left lx1 ly1 lx2 ly2
+        lassign $pad_right rx1 ry1 rx2 ry2
+        set top [expr {$bottom + $lift + min($ly1, $ry1)}]
+        set low [expr {$top - 0.4}]
+        draw metal1 [expr {$origin + $lx1}] $low [expr {$origin + $lx2}] $top
+        draw metal1 [expr {$origin + $rx1}] $low [expr {$origin + $rx2}] $top
+        draw metal1 [expr {$origin + $lx1}] $low [expr {$origin + $rx2}] [expr {$low + 0.2}]
     }
 
     # one well rectangle for each run of slots on the same bulk net
