@@ -138,6 +138,11 @@ set trim_nets {}
 foreach k {0 1 2} { lappend trim_nets finep$k loadfp$k finen$k loadfn$k }
 foreach k {0 1 2 3 4 5 6} { lappend trim_nets coarsep$k loadcp$k coarsen$k loadcn$k }
 lappend crossing_order {*}$trim_nets
+
+# Extra track length (um) for the single fine units. The copy that balances
+# one carries its own net on both sides, so its wiring comes out about 0.5 fF
+# above the drain of the unit. The lengths were set from the extracted core.
+set track_padding {diff_lsb {finep0 3.0 finen0 3.0}}
 set nest_image {}
 
 # Other pairs that get mirrored trunks
@@ -453,7 +458,6 @@ set channels {}
 foreach row $row_names { lappend channels gate_$row diff_$row }
 
 set row_shapes {}
-set straps {}
 foreach row $row_names {
     set top 0
     set items {}
@@ -478,22 +482,10 @@ foreach row $row_names {
             # mirror the right half so that both halves face the centre line alike
             if {$centre > 0.01} { lassign [list $s $d] d s }
             lappend placements [list $cell $origin $lift $outline $well]
-            set outer [expr {$centre > 0.01 ? "right" : "left"}]
-            set strapped [expr {$d eq $s && [string match xlf* $slot]}]
-            if {$strapped} {
-                # A fine copy has its drain and source on one net. They are
-                # strapped in metal1 below the device and only the outer side
-                # goes down to the channel, like the drain of the unit it balances.
-                lappend straps $row $origin $lift $pad_left $pad_right [expr {$outer eq "left" ? $right : $left}]
-            }
-            if {!$strapped || $outer eq "left"} {
-                lappend terminals [list diff [expr {$origin + [stripe_offset $left]}] \
-                    [expr {$lift + [lindex $left 1] + 0.1}] $d [list $origin $lift $pad_left]]
-            }
-            if {!$strapped || $outer eq "right"} {
-                lappend terminals [list diff [expr {$origin + [stripe_offset $right]}] \
-                    [expr {$lift + [lindex $right 1] + 0.1}] $s [list $origin $lift $pad_right]]
-            }
+            lappend terminals [list diff [expr {$origin + [stripe_offset $left]}] \
+                [expr {$lift + [lindex $left 1] + 0.1}] $d [list $origin $lift $pad_left]]
+            lappend terminals [list diff [expr {$origin + [stripe_offset $right]}] \
+                [expr {$lift + [lindex $right 1] + 0.1}] $s [list $origin $lift $pad_right]]
             lappend terminals [list gate [expr {$origin + [stripe_offset $gate]}] \
                 [expr {$lift + [lindex $gate 3] - 0.1}] $g {}]
         } else {
@@ -731,6 +723,14 @@ foreach channel $channels {
         }
     }
 
+    # lengthen the tracks that the table names away from the centre line
+    foreach {net length} [expr {[dict exists $track_padding $channel] ? [dict get $track_padding $channel] : {}}] {
+        if {![dict exists $spans $net]} continue
+        lassign [dict get $spans $net] x1 x2
+        if {$x1 + $x2 < 0} { set x1 [expr {$x1 - $length}] } else { set x2 [expr {$x2 + $length}] }
+        dict set spans $net [list $x1 $x2]
+    }
+
     # mirror pairs whose spans meet nest beside the row, the most sensitive innermost
     set pairs {}
     foreach net $crossing_order {
@@ -964,23 +964,6 @@ foreach {row type slots} $rows {
                     [expr {$origin + $px2}] [expr {$bottom + $lift + $py2}]
             }
         }
-    }
-
-    # strap the fine copies
-    foreach {strap_row origin lift pad_left pad_right inner} $straps {
-        if {$strap_row ne $row} continue
-        # lengthen the metal2 of the inner side, which has no stub, to the minimum area
-        lassign $inner ix1 iy1 ix2 iy2
-        set length [expr {max($iy2 - $iy1, 0.16 / ($ix2 - $ix1))}]
-        draw metal2 [expr {$origin + $ix1}] [expr {$bottom + $lift + $iy2 - $length}] \
-            [expr {$origin + $ix2}] [expr {$bottom + $lift + $iy2}]
-        lassign $pad_left lx1 ly1 lx2 ly2
-        lassign $pad_right rx1 ry1 rx2 ry2
-        set top [expr {$bottom + $lift + min($ly1, $ry1)}]
-        set low [expr {$top - 0.4}]
-        draw metal1 [expr {$origin + $lx1}] $low [expr {$origin + $lx2}] $top
-        draw metal1 [expr {$origin + $rx1}] $low [expr {$origin + $rx2}] $top
-        draw metal1 [expr {$origin + $lx1}] $low [expr {$origin + $rx2}] [expr {$low + 0.2}]
     }
 
     # one well rectangle for each run of slots on the same bulk net
