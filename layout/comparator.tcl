@@ -139,10 +139,17 @@ foreach k {0 1 2} { lappend trim_nets finep$k loadfp$k finen$k loadfn$k }
 foreach k {0 1 2 3 4 5 6} { lappend trim_nets coarsep$k loadcp$k coarsen$k loadcn$k }
 lappend crossing_order {*}$trim_nets
 
-# Extra track length (um) for the single fine units. The copy that balances
-# one carries its own net on both sides, so its wiring comes out about 0.5 fF
-# above the drain of the unit. The lengths were set from the extracted core.
-set track_padding {diff_lsb {finep0 3.0 finen0 3.0}}
+# Extra track length (um) on the lighter net of each trim pair. The copy that
+# balances a single fine unit carries its own net on both sides, and the two
+# tracks of a nested pair differ in their neighbours and stub lengths, so the
+# wiring of a pair differs by up to 1.4 fF without it. The lengths were set from the extracted
+# core, and they must be set again whenever the trim rows change.
+set track_padding {
+    diff_coarse {coarsep4 1.3 coarsep5 1.2 coarsep6 6.1 loadcn5 2.3 loadcn6 1.6}
+    diff_coarse_low {coarsep2 0.3 loadcp1 1.8 loadcp3 6.0 loadcn0 0.4 loadcn1 0.6 loadcn2 1.9 loadcn3 1.7}
+    diff_fine {finep2 1.4}
+    diff_lsb {finep0 3.0 finen0 3.0}
+}
 set nest_image {}
 
 # Other pairs that get mirrored trunks
@@ -993,8 +1000,11 @@ dict for {net xs} $trunks {
         }
     }
     set ys [lsort -real $ys]
+    # a trunk that meets a single track keeps the metal4 minimum area
+    set low [expr {min([lindex $ys 0] - 0.15, ([lindex $ys 0] + [lindex $ys end]) / 2.0 - 0.375)}]
+    set high [expr {max([lindex $ys end] + 0.15, ([lindex $ys 0] + [lindex $ys end]) / 2.0 + 0.375)}]
     foreach x $xs {
-        draw metal4 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+        draw metal4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
         foreach ty $ys {
             draw via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
         }
