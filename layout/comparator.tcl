@@ -142,8 +142,9 @@ lappend crossing_order {*}$trim_nets
 # Extra track length (um) on the lighter net of each trim pair. The copy that
 # balances a single fine unit carries its own net on both sides, and the two
 # tracks of a nested pair differ in their neighbours and stub lengths, so the
-# wiring of a pair differs by up to 1.4 fF without it. The lengths were set from the extracted
-# core, and they must be set again whenever the trim rows change.
+# wiring of a pair differs by up to 1.4 fF without it. The lengths were set
+# from the extracted core, and they must be set again whenever the trim rows
+# change.
 set track_padding {
     diff_coarse {coarsep4 1.3 coarsep5 1.2 coarsep6 6.1 loadcn5 2.3 loadcn6 1.6}
     diff_coarse_low {coarsep2 0.3 loadcp1 1.8 loadcp3 6.0 loadcn0 0.4 loadcn1 0.6 loadcn2 1.9 loadcn3 1.7}
