@@ -131,6 +131,28 @@ set ports {inp inn clk outp outn cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4
 # Mirror pairs that cross the centre line, the most sensitive first
 set crossing_order {latchp latchn intp intn}
 
+# Each trim drain and its balance node nest in the same way, and the stubs of
+# the one nearer the row run on to the depth of the other, so that both cross
+# the same tracks
+set trim_nets {}
+foreach k {0 1 2} { lappend trim_nets finep$k loadfp$k finen$k loadfn$k }
+foreach k {0 1 2 3 4 5 6} { lappend trim_nets coarsep$k loadcp$k coarsen$k loadcn$k }
+lappend crossing_order {*}$trim_nets
+
+# Extra track length (um) on the lighter net of each trim pair. The copy that
+# balances a single fine unit carries its own net on both sides, and the two
+# tracks of a nested pair differ in their neighbours and stub lengths, so the
+# wiring of a pair differs by up to 1.4 fF without it. The lengths were set
+# from the extracted core, and they must be set again whenever the trim rows
+# change.
+set track_padding {
+    diff_coarse {coarsep4 1.3 coarsep5 1.2 coarsep6 6.1 loadcn5 2.3 loadcn6 1.6}
+    diff_coarse_low {coarsep2 0.3 loadcp1 1.8 loadcp3 6.0 loadcn0 0.4 loadcn1 0.6 loadcn2 1.9 loadcn3 1.7}
+    diff_fine {finep2 1.4}
+    diff_lsb {finep0 3.0 finen0 3.0}
+}
+set nest_image {}
+
 # Other pairs that get mirrored trunks
 set mirror_pairs {inp inn outp outn latchpb latchnb}
 
@@ -179,11 +201,11 @@ foreach {name type w l d g s b} $devices {
 }
 
 # Mirror partners: each balance copy faces the device it balances, and the
-# latch devices and the single fine units of one side face those of the other
+# latch devices of one side face those of the other
 set latch_partners {
     xcrossp xcrossn xholdp xholdn xreslp xresln xresip xresin xsensepp xsensenp
     xsensepn xsensenn xoutpp1 xoutnp1 xoutpp2 xoutnp2 xoutpn1 xoutnn1 xoutpn2 xoutnn2
-    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2 xfp0a xfn0a xlfp0a xlfn0a
+    xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2
 }
 proc partner {slot} {
     global latch_partners
@@ -228,66 +250,38 @@ proc mirrored_row {left centre} {
     return [concat $left $centre $right]
 }
 
-# Right half of a row: the left half reversed, each joined pair reversed and
-# each name mapped to the device or part that takes its mirror place
-proc image_row {left map} {
-    set right {}
-    foreach slot [lreverse $left] {
-        lappend right [join [lmap part [lreverse [split $slot +]] { string map $map $part }] +]
-    }
-    return [concat $left $right]
-}
-
 # Trim rows. Every trim has a part in each half, placed about the centre line
-# like the input pair, and the balance copies take a row of their own, each
-# copy at the mirror place of the device it balances. The parts of xcp and
-# xcn in one half share their tail diffusion and their width, with the inner
-# place alternating between inp and inn from one coarse step to the next. The
-# two switches of one step that sit on intp share their drain.
+# like the input pair, and each balance copy takes the mirror place of the
+# part it balances in the same row, so that a trim drain and its balance node
+# are mirror images from the row to the switch. The parts of xcp and xcn in
+# one half share their tail diffusion and their width, with the inner place
+# alternating between inp and inn from one coarse step to the next. The two
+# switches of one step that sit on intp share their drain.
 set coarse_left {ntap}
-set copies_left {ntap}
+set coarse_low_left {ntap}
 set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
 for {set k 6} {$k >= 0} {incr k -1} {
     set pair [expr {$k % 2 ? [list xcn$k/1 xcp$k/1] : [list xcp$k/1 xcn$k/1]}]
-    lappend coarse_left [join $pair +]
-    lappend copies_left [join [lmap part $pair { string map {xc xlc /1 /2 /2 /1} $part }] +]
+    set copy [lmap part [lreverse $pair] { string map {xc xlc /1 /2} $part }]
+    set row [expr {$k >= 4 ? "coarse_left" : "coarse_low_left"}]
+    lappend $row [join $pair +] [join $copy +]
     lappend switch_left xscp$k+xbcn$k
-    if {$k == 4} {
-        lappend coarse_left ntap
-        lappend copies_left ntap
-    }
 }
-lappend coarse_left ntap
-lappend copies_left ntap
 lappend switch_left ptap xresip
 
-# The fine units of a group sit about the centre line in the same way, and
-# the single units of the two sides face each other. The group of four and
-# the smaller groups take separate rows to keep the rows short.
-set fine_map {2a 2c 2b 2d 2c 2a 2d 2b 1a 1b 1b 1a p0a n0a n0a p0a}
-proc fine_copies {left} {
-    global fine_map
-    lmap slot $left {
-        if {[regexp {^xf([pn])([0-9])([a-d])$} [string map $fine_map $slot] -> side k unit]} {
-            fine_copy $side $k $unit
-        } else {
-            set slot
-        }
-    }
-}
-set fine_left {ntap xfp2a xfn2a xfn2b xfp2b}
-set lsb_left {ntap xfp1a xfn1a xfp0a}
+# The fine units of a group alternate with the copies of the units of the
+# other half, and the single units of the two sides sit beside the centre line.
+set fine_left {ntap xfp2a xfn2a xlfn2b xlfp2b xfp2c xfn2c xlfn2d xlfp2d}
+set lsb_left {ntap xfp1a xfn1a xlfn1b xlfp1b xfp0a xlfn0a}
 
-# Rows, top to bottom. The copies take the outer rows, and the two rows of the
-# input pair sit between the switches and the latch, clear of the gate tracks
-# of the switches. The tail device sits in the row next to the latch.
+# Rows, top to bottom. The two rows of the input pair sit between the
+# switches and the latch, clear of the gate tracks of the switches. The tail
+# device sits in the row next to the latch.
 set rows [list \
-    coarse_b p [image_row $copies_left {/1 /2 /2 /1}] \
-    fine_b p [image_row [fine_copies $fine_left] $fine_map] \
-    lsb_b p [image_row [fine_copies $lsb_left] $fine_map] \
-    coarse p [image_row $coarse_left {/1 /2 /2 /1}] \
-    fine p [image_row $fine_left $fine_map] \
-    lsb p [image_row $lsb_left $fine_map] \
+    coarse p [mirrored_row $coarse_left {ntap}] \
+    coarse_low p [mirrored_row $coarse_low_left {ntap}] \
+    fine p [mirrored_row $fine_left {ntap}] \
+    lsb p [mirrored_row $lsb_left {ntap}] \
     switch n [mirrored_row $switch_left {ptap}] \
     pair_a p {ntap dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 ntap} \
     pair_b p {ntap xtail/1 dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 xtail/2 ntap} \
@@ -697,6 +691,17 @@ foreach channel $channels {
             dict set spans $net [list [expr {-$m}] $m]
         }
     }
+    # a trim drain and its balance node take mirrored spans, which the
+    # shorter copies of the fine units would otherwise miss by a few tenths
+    foreach {net image} $trim_nets {
+        if {![dict exists $spans $net] || ![dict exists $spans $image]} continue
+        lassign [dict get $spans $net] x1 x2
+        lassign [dict get $spans $image] y1 y2
+        set low [expr {min($x1, -$y2)}]
+        set high [expr {max($x2, -$y1)}]
+        dict set spans $net [list $low $high]
+        dict set spans $image [list [expr {-$high}] [expr {-$low}]]
+    }
     set drawn_spans $spans
     foreach {net image} $crossing_order {
         if {![dict exists $spans $net] || ![dict exists $spans $image]} continue
@@ -726,6 +731,14 @@ foreach channel $channels {
         }
     }
 
+    # lengthen the tracks that the table names away from the centre line
+    foreach {net length} [expr {[dict exists $track_padding $channel] ? [dict get $track_padding $channel] : {}}] {
+        if {![dict exists $spans $net]} continue
+        lassign [dict get $spans $net] x1 x2
+        if {$x1 + $x2 < 0} { set x1 [expr {$x1 - $length}] } else { set x2 [expr {$x2 + $length}] }
+        dict set spans $net [list $x1 $x2]
+    }
+
     # mirror pairs whose spans meet nest beside the row, the most sensitive innermost
     set pairs {}
     foreach net $crossing_order {
@@ -746,6 +759,10 @@ foreach channel $channels {
             lassign [list $image $net] net image
         }
         lappend pairs $net $image
+        if {[lsearch -exact $trim_nets $net] >= 0} {
+            dict set nest_image $channel $net $image
+            dict set nest_image $channel $image $net
+        }
     }
     set nest {}
     set outer_sensitive 0
@@ -893,12 +910,17 @@ dict for {channel nets} $track_y {
 
 # Draw a vertical metal2 stub with a via2 onto its track
 proc stub {channel net x y_from} {
-    global track_y
+    global track_y nest_image
     set ty [lindex [dict get $track_y $channel $net] 0]
-    if {$ty < $y_from} {
-        draw metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $y_from
+    set reach $ty
+    if {[dict exists $nest_image $channel $net]} {
+        set other [lindex [dict get $track_y $channel [dict get $nest_image $channel $net]] 0]
+        if {abs($other - $y_from) > abs($ty - $y_from)} { set reach $other }
+    }
+    if {$reach < $y_from} {
+        draw metal2 [expr {$x - 0.1}] [expr {$reach - 0.15}] [expr {$x + 0.1}] $y_from
     } else {
-        draw metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$ty + 0.15}]
+        draw metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$reach + 0.15}]
     }
     draw via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
 }
@@ -979,8 +1001,11 @@ dict for {net xs} $trunks {
         }
     }
     set ys [lsort -real $ys]
+    # a trunk that meets a single track keeps the metal4 minimum area
+    set low [expr {min([lindex $ys 0] - 0.15, ([lindex $ys 0] + [lindex $ys end]) / 2.0 - 0.375)}]
+    set high [expr {max([lindex $ys end] + 0.15, ([lindex $ys 0] + [lindex $ys end]) / 2.0 + 0.375)}]
     foreach x $xs {
-        draw metal4 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+        draw metal4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
         foreach ty $ys {
             draw via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
         }
