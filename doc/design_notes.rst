@@ -87,6 +87,26 @@ Parasitic larger than a unit
    strap 14.4 fF, run 3.7 fF, switch 0.5 fF), so the dummy of one unit less the parasitic would be
    negative and none is placed. The row dac_parasitic stays open with this figure.
 
+Larger unit with a dummy
+   With the comparator on the top plate in the DAC testbench, the parasitic of the resized
+   comparator, the switch and the wiring was 41.8 fF at tt, 0.87 of a 47.9 fF unit (5.6 µm
+   square), where the plan had assumed 0.83. It moves −8 % at ss_1v08_0c and +11 % at ff_1v32_70c,
+   so the dummy (0.119 unit, 1.9 µm square) is sized for the middle of the ss and ff figures, and
+   parasitic plus dummy read 0.921, 0.992 and 1.085 units (dac bench, comparator schematic without
+   its input wiring). The strap estimate fell from 18.1 to 10.9 fF with column strips that end over
+   their own top plates and the comparator beside the middle of the array. The drawn core then
+   added about 49 fF of input wiring, and the row is missed again (see the layout notes).
+
+Sampling switch into the larger array
+   The 24.5 pF array gave τ = 104 ns at ss_1v08_0c with a 1.1 µm switch and the 28 fF boost
+   capacitor. A 41 fF boost capacitor with a 1.2 µm switch gives 81 ns. The switch stays at
+   1.2 µm because the hold droop at ff_1v32_70c was 0.42 mV at 1.4 µm.
+
+Leakage in the DAC testbench
+   At ff_1v32_70c the open switch leaks up to 0.1 mV a period into a top plate near 0 V, which
+   made the weight-based parasitic about 0.03 unit too large until each level was corrected for
+   its own drift over the neighbouring period.
+
 Whole converter
 ---------------
 
@@ -266,3 +286,34 @@ Decision time of the drawn core
    offset from 0.5 to 0.75 mV to 1.0 to 1.25 mV, and the 1 mV input of the bench had simply grown
    larger, so it was taken back. Layout changes are checked with an offset deck as well as the
    decision time.
+
+Trim balance broken by wiring
+   The first two layouts passed DRC and LVS, but on the extracted core the fine trim levels at
+   coarse 0 ran from −15.6 to +4.6 mV and were not monotonic (trim bench, tt), and the residual
+   after the search exceeded 4 mV (offset bench, tt). Each enable joins a trim drain node to one
+   integration node and a balance node to the other, and the circuit relies on equal capacitance
+   on the two: a balance node about 1 fF heavier than its drain node moves the trip point by about
+   3.5 mV. The balance copies sat in rows of their own, so the wiring of a pair differed by up to
+   9.5 fF. Each copy now takes the mirror place of the part it balances in the same row, the two
+   nets of a pair nest like intp and intn, and a padding table lengthens the lighter net's track,
+   which brings every pair within 0.15 fF. The fine levels at coarse 0 are then monotonic but for
+   one step of −0.5 mV between fine +3 and +4, with a mean step of 0.96 mV (trim bench, tt,
+   extracted). The padding lengths come from the extraction and must be set again whenever the
+   trim rows change. The cost is large: these nets carry 10 to 35 fF each, tail 76 fF and each
+   input 49 fF, the core grew from 4818 to 7896 µm², and the decision time at ss_1v08_0c rose to
+   19.89 ns against 20 ns. Short local wiring needs one switch per half of the centroid in the
+   schematic, which is not done yet.
+
+Input wiring and the top-plate parasitic
+   Because every trim is split over both halves, the input trunks run over every trim row, and the
+   extracted wiring of each input is 49 fF. Lumped into the comparator's schematic as a wire load,
+   it raises the top-plate parasitic plus dummy to about 1.9 units (dac bench), so dac_parasitic
+   is missed again. A unit large enough to carry it would take the reference power past the
+   design line, so the input trunks or the trim gate area on the inputs must shrink.
+
+Converter benches on the extracted core
+   With the comparator's extraction in the converter benches, each run took about twice the CPU
+   time of the schematic (offset bench at tt 712 s against 313 s, comp 20 s against 11 s), which
+   would have taken CI past its time limit with eleven cal runs. The converter benches therefore
+   simulate the comparator's schematic with lumped wire loads that tools/wire_loads.py reads from
+   the extraction, and the extracted core is simulated in signoff/comparator.toml only.
