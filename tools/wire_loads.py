@@ -2,7 +2,9 @@
 
 Sums the wiring capacitance of each net in the capacitance-only extraction of the comparator
 (`signoff extract signoff/comparator.toml comparator` writes build/extracted/comparator.spice) and
-writes spice/comparator_wire_loads.inc, lumped to ground for the converter benches.
+writes spice/comparator_wire_loads.inc, lumped to ground for the converter benches. A capacitor to a
+supply counts whole on its net; a coupling capacitor between two signal nets counts half on each,
+because the two nets mostly move together or apart in equal measure.
 Usage: python3 tools/wire_loads.py EXTRACTED_NETLIST LAYOUT_COMMIT
 """
 import collections
@@ -10,6 +12,7 @@ import re
 import sys
 
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+SUPPLIES = {"vdd", "vss", "0"}
 
 
 def net_capacitance(path):
@@ -21,8 +24,9 @@ def net_capacitance(path):
             fields = line.split()
             match = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", fields[3])
             value = float(match[1]) * SCALE[match[2][:1].lower()]
-            total[fields[1]] += value
-            total[fields[2]] += value
+            nets = [net for net in fields[1:3] if net.lower() not in SUPPLIES]
+            for net in nets:
+                total[net] += value / len(nets)
     if not total:
         raise SystemExit(f"{path}: no capacitors")
     return {net: value * 1e15 for net, value in total.items()}
