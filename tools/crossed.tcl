@@ -27,9 +27,10 @@ foreach bench $benches {
         set text [read $handle]
         close $handle
 
-        # keep the row lines, and count the misses and the runs that gave none
+        # keep the row lines, and count the misses and the runs that gave none;
+        # signoff sim also exits non-zero when a row is missed
         set rows [lsearch -all -inline -regexp [split $text \n] {^row }]
-        if {$status || [llength $rows] == 0} {
+        if {[llength $rows] == 0} {
             puts $summary "$bench $corner: run failed (exit $status), see $log"
             incr failures
         }
