@@ -22,31 +22,36 @@ is ±1.0 V differential from a 1.0 V reference, so one LSB is 1.95 mV.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), simulated with ngspice through `signoff sim
-signoff/katsar.toml BENCH --corner CORNER`, with the controller in d_cosim where the bench is the whole
-converter. The corners are tt, ss_1v08_0c (ss) and ff_1v32_70c (ff).
+The comparator with its trim array is drawn in Magic (layout/comparator.tcl) and signed off through
+signoff/comparator.toml on its extraction: zero DRC errors, an LVS match of 121 devices and 27 ports,
+and a decision time of 19.89 ns at ss_1v08_0c. The converter figures come from the schematic, simulated
+with ngspice through `signoff sim signoff/katsar.toml BENCH --corner CORNER`, with the controller in
+d_cosim where the bench is the whole converter, and with the comparator carrying the wire loads that
+tools/wire_loads.py lumps from its extraction. The corners are tt, ss_1v08_0c (ss) and ff_1v32_70c
+(ff); mismatch runs have 8 fixed-seed samples at tt.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error, 8 inputs after calibration, typical | ±1 LSB | 1 LSB | dc, tt |
-| DC error, 8 inputs after calibration, every corner | ±2 LSB | 1 LSB (tt, ss, ff) | dc, three corners |
-| Residual offset after calibration | ±1.5 mV | +0.98 mV (tt), +0.61 mV (ss); **−1.67 mV (ff), missed** | cal |
-| Residual offset, 8 mismatch samples at tt | ±1.5 mV | −0.45 to +1.27 mV in 7 samples; sample 3 stops in ngspice | cal, tt, samples |
-| Calibration time from reset | 256 clocks | 71 clocks (three corners), 29 to 78 with mismatch | cal |
-| Offset before trim | printed | ±0.02 mV with no mismatch; −8.14 to +8.48 mV over the 8 samples (sample 3 as printed before its stop) | cal |
-| Trim range, each sign | ≥ 40 mV | 42.25 mV (ss), 55.27 mV (tt), 65.29 mV (ff) | trim |
-| Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 9.52 ns (ss), 6.16 ns (tt) | comp |
-| Analog power at 100 kS/s, typical | ≤ 2 µW | 0.88 µW (vdd 0.31, vref 0.57) | power, tt |
+| DC error, 8 inputs after calibration, typical | ±1 LSB | 1 LSB | dc, tt, schematic |
+| DC error, 8 inputs after calibration, every corner | ±2 LSB | 1 LSB (tt, ss), 2 LSB (ff) | dc, schematic |
+| Residual offset after calibration | ±1.5 mV | −0.53 (tt), −0.38 (ss), −0.78 mV (ff) | cal, schematic |
+| Residual offset, mismatch | ±1.5 mV | −0.68 to +0.88 mV | cal, samples, schematic |
+| Calibration time from reset | 256 clocks | 71 clocks at the corners, 22 to 71 with mismatch | cal, schematic |
+| Offset before trim | printed | −0.25 mV at the corners, −6.25 to +0.75 mV with mismatch | cal, schematic |
+| Trim range, each sign | ≥ 40 mV | 42.75 (ss), 52.40 (tt), 61.88 mV (ff) | trim, schematic |
+| Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 11.80 (tt), 19.89 (ss), 8.58 ns (ff) extracted; **21.38 ns at ss on the schematic estimate, missed** | comp, extracted and schematic |
+| Analog power at 100 kS/s, typical | ≤ 2 µW | **2.21 µW, missed** (vdd 0.85, vref 1.36) | power, tt, schematic |
 | Controller bench: failures, saturation misses, unknown outputs | 0 | 0, 0, 0 | logic |
 | SNDR near Nyquist, from the model | ≥ 55 dB | not built yet | model |
 | Model against transistors, residual offset | ≤ 0.6 mV | not built yet | agree |
 | Controller flow: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built yet | flow |
 
-Open items, with their reasons, are in `signoff/pending`: the model, the agree bench, the flow and the
-drawn core are not built; the residual offset at ff_1v32_70c is missed because the fine trim step
-there reaches 1.68 mV; mismatch sample 3 of the cal bench stops in ngspice with every node NaN; the
-fine trim overlap at ss_1v08_0c is 0.68 of a fine step against one; and the top-plate parasitic is 1.5
-to 1.8 units against its budget of one.
+Open items, with their reasons, are in `signoff/pending`. The drawn core's wiring is what the open
+rows have in common: its input trunks leave the top-plate parasitic near two units against one, its
+tail and trim nodes raise the comparator energy past the power limit, and the lumped estimate of that
+wiring makes the schematic slower than the extracted core at ss. The trimmed offset also moves with
+common mode by up to 1.66 mV to 250 mV over the mismatch run, against ±1 mV, and two offset-bench
+samples stop in ngspice. The model, the agree bench and the controller's flow are not built yet.
 
 ## Running it
 
