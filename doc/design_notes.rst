@@ -317,3 +317,14 @@ Converter benches on the extracted core
    would have taken CI past its time limit with eleven cal runs. The converter benches therefore
    simulate the comparator's schematic with lumped wire loads that tools/wire_loads.py reads from
    the extraction, and the extracted core is simulated in signoff/comparator.toml only.
+
+Lumped wire loads against the extracted core
+   Lumping every net's extracted wiring whole to ground made the comparator's schematic much slower
+   than its extraction: 16.36, 25.85 and 14.17 ns at tt, ss_1v08_0c and ff_1v32_70c (comp bench)
+   against 11.80, 19.89 and 8.58 ns extracted. Counting a coupling capacitor between two signal nets
+   half on each net gives 13.28, 21.38 and 10.93 ns, still slower, so the row decision_time is missed
+   at ss on the schematic while the drawn core meets it. The lumped loads also raise the comparator
+   energy to 815 fJ a decision at tt, against 382 fJ with the earlier estimates, and the analog power
+   to 2.21 µW (power bench, tt). Both figures carry the drawn core's wiring of the tail (76 fF), the
+   reset line (28 fF) and the 40 trim drain and balance nodes (10 to 35 fF each), and a more compact
+   core with one enable switch per half of the centroid is the fix.

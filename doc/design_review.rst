@@ -151,8 +151,8 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        the array.
      - DAC bench row dac_parasitic, bootstrap rows switch_settling and hold_droop, dac_settling,
        power and dc. Open: on the comparator's schematic alone the row held at every corner
-       (0.921 to 1.085), but the drawn core adds about 41 fF of input wiring, see
-       ``signoff/pending``.
+       (0.921 to 1.085), but the drawn core adds about 38 fF of input wiring, and the row reads
+       1.67 to 1.98 units, see ``signoff/pending``.
    * - D4
      - serious
      - Mismatch sample 3 of the cal bench stopped in ngspice with every node NaN, and the trim
@@ -170,7 +170,8 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        bench; trim measures only the trip points its rows use. Budgets: cal 15, dc 10, power 10,
        trim 4, offset 3 CPU minutes at tt.
      - Timed runs in the datasheet; CI's duration in the closing note. Open: cal, dc, power and
-       offset are over their budgets.
+       offset are over their budgets, and the extracted core doubles the CPU time of a converter
+       run, so the converter benches simulate the schematic with lumped wire loads.
    * - D6
      - moderate
      - rst_n reaches the controller's flip-flops with no synchroniser.
