@@ -324,7 +324,8 @@ Lumped wire loads against the extracted core
    against 11.80, 19.89 and 8.58 ns extracted. Counting a coupling capacitor between two signal nets
    half on each net gives 13.28, 21.38 and 10.93 ns, still slower, so the row decision_time is missed
    at ss on the schematic while the drawn core meets it. The lumped loads also raise the comparator
-   energy to 815 fJ a decision at tt, against 382 fJ with the earlier estimates, and the analog power
-   to 2.21 µW (power bench, tt). Both figures carry the drawn core's wiring of the tail (76 fF), the
+   energy to 815 fJ a decision at tt, against 382 fJ with the earlier estimates and 604 fJ on the
+   extracted core (comp bench in signoff/comparator.toml), and the analog power to 2.21 µW (power
+   bench, tt). The extracted core's energy would still leave the power above 2 µW. Both figures carry the drawn core's wiring of the tail (76 fF), the
    reset line (28 fF) and the 40 trim drain and balance nodes (10 to 35 fF each), and a more compact
    core with one enable switch per half of the centroid is the fix.
