@@ -326,6 +326,7 @@ Lumped wire loads against the extracted core
    at ss on the schematic while the drawn core meets it. The lumped loads also raise the comparator
    energy to 815 fJ a decision at tt, against 382 fJ with the earlier estimates and 604 fJ on the
    extracted core (comp bench in signoff/comparator.toml), and the analog power to 2.21 µW (power
-   bench, tt). The extracted core's energy would still leave the power above 2 µW. Both figures carry the drawn core's wiring of the tail (76 fF), the
+   bench, tt). Scaling the comparator's share of the vdd power (about 10 decisions a conversion) to
+   the extracted energy puts the total near 2.0 µW, with no margin; this is an estimate, not a run. Both figures carry the drawn core's wiring of the tail (76 fF), the
    reset line (28 fF) and the 40 trim drain and balance nodes (10 to 35 fF each), and a more compact
    core with one enable switch per half of the centroid is the fix.
