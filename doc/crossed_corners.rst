@@ -19,8 +19,8 @@ ff_1v32_70c_capwcs     ff       1.32 V  70 °C   bcs, MIM wcs
 
 The benches are comp (comparator), dac (DAC half with the comparator on its top plate), bootstrap
 (sampling switch into the array) and gate (clock gate). Every figure is from the schematic, with the
-comparator's wire loads lumped from its extraction (spice/comparator_wire_loads.inc), at the
-commit that added this page.
+comparator's wire loads lumped from its extraction (spice/comparator_wire_loads.inc), from one
+``make crossed`` run on commit 05b1bf0, the circuits of the sign-off run that the datasheet quotes.
 
 Results
 -------
@@ -71,10 +71,12 @@ What failed
 -----------
 
 The top-plate parasitic misses at every crossed corner, as it does at the locked corners, because the
-drawn comparator's input wiring is carried as a wire load (see ``signoff/pending``). Crossing the MIM
-corner against the transistors widens its spread: 2.00 units at ss with the largest units' opposite
-corner, 1.65 at ff, against 1.71 and 1.85 at the locked ss and ff corners run for this page's
-estimate.
+drawn comparator's input wiring is carried as a wire load (see ``signoff/pending``). The locked
+corners read 1.67 units at ss_1v08_0c and 1.98 at ff_1v32_70c (sign-off run of 05b1bf0). Crossing
+the MIM corner reverses that order, 2.00 units at ss_1v08_0c_capbcs and 1.65 at ff_1v32_70c_capwcs,
+because the parasitic in units follows the unit capacitor more than the transistors, and
+ff_1v08_70c reads the highest, 2.02 units. A dummy sized for the locked corners alone would miss
+these crossings.
 
 The decision time at ss_1v08_0c_capbcs misses on the schematic estimate (21.38 ns), exactly as at the
 locked ss_1v08_0c corner, since the MIM corner does not reach the comparator. The extracted core

@@ -43,7 +43,7 @@ padded to equal wiring within 0.15 fF, because 1 fF of difference moves the trip
 .. list-table::
    :header-rows: 1
 
-   * - Figure (signoff/comparator.toml, extracted)
+   * - Figure (signoff/comparator.toml, extracted, run on commit 829d24a in CI)
      - Limit
      - tt
      - ss_1v08_0c

@@ -330,3 +330,27 @@ Lumped wire loads against the extracted core
    the extracted energy puts the total near 2.0 µW, with no margin; this is an estimate, not a run. Both figures carry the drawn core's wiring of the tail (76 fF), the
    reset line (28 fF) and the 40 trim drain and balance nodes (10 to 35 fF each), and a more compact
    core with one enable switch per half of the centroid is the fix.
+
+Rows missed with the drawn core, attempts so far
+   Each attempt below was a sign-off or bench run of the whole design at the three corners.
+
+   dac_parasitic (1 ± 0.1 unit):
+
+   1. 20 fF unit, no dummy, strap estimate 18.1 fF: 1.49 to 1.82 units (dac bench, first cut).
+   2. 47.9 fF unit, dummy of 0.119 unit, strap estimate 10.9 fF, comparator schematic without its
+      input wiring: 0.921, 0.992 and 1.085 units at ss, tt and ff (dac bench), met.
+   3. The same array with the drawn core's wire loads lumped into the comparator's schematic: 1.67,
+      1.81 and 1.98 units (sign-off run of 05b1bf0). Not met. No attempt has yet cut the input
+      wiring itself.
+
+   decision_time on the converter's schematic (20 ns at ss_1v08_0c): two estimates of the same
+   drawn wiring, 25.85 ns with every net's wiring lumped whole to ground and 21.38 ns with coupling
+   counted half on each net. The extracted core meets the row (19.89 ns). No change to the circuit
+   has been tried yet.
+
+   analog_power (2 µW at tt): one run, 2.21 µW with the drawn wire loads (sign-off run of 05b1bf0),
+   against 1.80 µW before them. No change has been tried yet.
+
+   trimmed_offset_250mv_mismatch (±1 mV): one run with the drawn wire loads, −1.22 to +1.66 mV
+   (6 of 8 samples), after an earlier run with the previous wire estimates gave −1.97 to +2.66 mV
+   (7 of 8 samples). Neither cause has been mended yet.

@@ -158,8 +158,9 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
      - Mismatch sample 3 of the cal bench stopped in ngspice with every node NaN, and the trim
        bench restarted its search after such stops.
      - Find the first NaN in a short deck and fix it at its cause; drop the restart.
-     - Every mismatch sample of cal and offset gives a value; trim passes in one attempt. Open:
-       the cause was not found. A deck started at the stop from every saved node voltage runs
+     - Every mismatch sample of cal and offset gives a value; trim passes in one attempt. All
+       eight cal samples now give a value (sign-off run of 829d24a). Open: offset samples 6 and 7
+       stop with "timestep too small", and the cause was not found. A deck started at the stop from every saved node voltage runs
        through, so the stop depends on the solver's history, and the trim bench still resumes
        its search after a stop.
    * - D5
