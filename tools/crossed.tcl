@@ -7,8 +7,12 @@ set config benches/crossed.toml
 set out [file join build crossed]
 file mkdir $out
 
-# corners of benches/crossed.toml, and each block's shortest bench
-set corners {ff_1v08_70c ss_1v32_0c sf_1v20_27c fs_1v20_27c ss_1v08_0c_capbcs ff_1v32_70c_capwcs}
+# corners that benches/crossed.toml adds, and each block's shortest bench
+set handle [open $config]
+set corners [regexp -all -inline -line {^\[\[corner\]\]\s*\nname = "([^"]+)"} [read $handle]]
+close $handle
+set corners [lmap {match name} $corners {set name}]
+if {[llength $corners] == 0} { puts "crossed: no corner in $config"; exit 1 }
 set benches {comp dac bootstrap gate}
 if {[info exists ::env(CROSSED_BENCHES)]} { set benches $::env(CROSSED_BENCHES) }
 
