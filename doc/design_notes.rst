@@ -252,6 +252,38 @@ Offset against common mode over the mismatch run
    to 500 mV over samples 1 to 7, against ±1 and ±2 mV. Not mended: the fine array must first be
    made of current alone (see above), and the latch devices sized for their mismatch.
 
+Latch pair mismatch against common mode
+   A short deck that put a fixed voltage in series with the gate of one device at a time (bare
+   comparator schematic, tt, slow differential ramp, 0.1 mV resolution) shows how each device's
+   threshold error reaches the input. The pair passes it whole at 0 V and at 250 mV. The
+   cross-coupled PMOS pair of the latch (0.5 by 0.13 µm) passes 0.34 of it at 0 V but only 0.12 at
+   250 mV, because the pair is near triode at 0 V when the latch fires, and the NMOS hold pair
+   passes 0.02. The minimum-size latch PMOS, with about 14 mV of threshold spread, was thus the
+   largest part of the raw offset and of its change with common mode. They are now 1 by 0.26 µm,
+   four times the area. Over the offset bench's mismatch run (tt, 8 samples, schematic with the
+   drawn wire loads) the raw offset's spread fell from 3.38 to 2.43 mV and that of its change to
+   250 mV from 1.44 to 0.75 mV. The trimmed offset now moves by −1.16 to +0.22 mV to 250 mV and by
+   −1.28 to +0.28 mV to 500 mV, and every sample gives a value. The decision time at ss_1v08_0c
+   fell from 21.38 to 20.12 ns (comp bench, same schematic), for a reason not studied. Sizes of 1 by 0.35, 1.5 by 0.35 and 2 by 0.5 µm gave 21.43,
+   22.95 and 27.18 ns, and 0.7 by 0.2 µm gave 19.56 ns.
+
+   The one sample still outside ±1 mV (sample 2, −1.16 mV) has a small raw change (−0.38 mV) and a
+   fine code of −4, whose correction shrinks by about a fifth from 0 V to 250 mV. The tail switch
+   enters triode as the common mode rises, so the pair's current falls and its inversion level
+   changes, and a trim made of extra input width scales with the pair's Id/gm while a threshold
+   offset does not. A tail current that holds over common mode would mend it, and that needs a
+   bias the plan does not have.
+
+Bare schematic at loose tolerance
+   The deck above first ran at the benches' reltol of 1e-4 with Gear integration. On the bare
+   schematic, with no wire loads, it decided a steady +0.1 mV input wrongly from the second clock
+   on, and a slow ramp gave scattered decisions over ±3 mV. With trtol=1 or reltol=1e-5 every
+   decision was right, at 45 and 58 % more CPU time. The floating trim drain and balance nodes,
+   which have only junction capacitance there, are the likely cause, though this was not proven.
+   The converter benches simulate the schematic with the drawn wire loads, and there the offset
+   bench gave the same figures at reltol 1e-5 as at 1e-4 (within 0.06 mV over its 8 mismatch
+   samples). A deck for the bare schematic needs reltol=1e-5 or trtol=1.
+
 Comparator core layout
 ----------------------
 
