@@ -128,52 +128,6 @@ set devices {
 set ports {inp inn clk outp outn cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6
     fp0 fp1 fp2 fn0 fn1 fn2 vdd vss}
 
-# Mirror pairs that cross the centre line, the most sensitive first
-set crossing_order {latchp latchn intp intn}
-
-# Each trim drain and its balance node nest in the same way, and the stubs of
-# the one nearer the row run on to the depth of the other, so that both cross
-# the same tracks
-set trim_nets {}
-foreach k {0 1 2} { lappend trim_nets finep$k loadfp$k finen$k loadfn$k }
-foreach k {0 1 2 3 4 5 6} { lappend trim_nets coarsep$k loadcp$k coarsen$k loadcn$k }
-lappend crossing_order {*}$trim_nets
-
-# Extra track length (um) on the lighter net of each trim pair. The copy that
-# balances a single fine unit carries its own net on both sides, and the two
-# tracks of a nested pair differ in their neighbours and stub lengths, so the
-# wiring of a pair differs by up to 1.4 fF without it. The lengths were set
-# from the extracted core, and they must be set again whenever the trim rows
-# change.
-set track_padding {
-    diff_coarse {coarsep4 1.3 coarsep5 1.2 coarsep6 6.1 loadcn5 2.3 loadcn6 1.6}
-    diff_coarse_low {coarsep2 0.3 loadcp1 1.8 loadcp3 6.0 loadcn0 0.4 loadcn1 0.6 loadcn2 1.9 loadcn3 1.7}
-    diff_fine {finep2 1.4}
-    diff_lsb {finep0 3.0 finen0 3.0}
-}
-set nest_image {}
-
-# Other pairs that get mirrored trunks
-set mirror_pairs {inp inn outp outn latchpb latchnb}
-
-# Common nets: each is its own mirror image, with a span symmetric about the centre line
-set common_nets {vdd vss tail reset clk}
-set guard_net vdd
-
-# Nets that switch at the start of a decision
-set clock_nets {reset clk}
-
-# Nets that nest with free tracks between them, their trunks clear of others
-set sensitive_nets {intp intn latchp latchn}
-set sensitive_clearance 0.8
-
-# Nets that keep a free track on either side
-set spaced_nets [concat $sensitive_nets tail inp inn latchpb latchnb outp outn reset clk]
-
-# Channels where a nested pair of equal reach puts its second net nearer the
-# row, and where the spaced nets are packed from the right
-set swapped_channels {gate_coarse gate_latch_n diff_latch_n gate_out_p diff_out_p}
-
 set out_dir build/layout
 
 # Grid and rules (um)
@@ -181,9 +135,8 @@ set grid 0.005
 set device_gap 0.25
 set well_gap 1.4
 set track_pitch 0.42
-set channel_clearance 0.35
-set channel_gap 0.6
-set trunk_pitch 0.5
+set zone_clearance 0.35
+set zone_minimum 0.7
 
 proc on_grid {value} {
     global grid
@@ -191,119 +144,110 @@ proc on_grid {value} {
 }
 
 proc draw {layer x1 y1 x2 y2} {
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-# Read the device table
 foreach {name type w l d g s b} $devices {
     set device($name) [list $type $w $l $d $g $s $b]
 }
 
-# Mirror partners: each balance copy faces the device it balances, and the
-# latch devices of one side face those of the other
+# Mirror partners across the centre line: each balance copy faces the device
+# it balances, each half of the pair faces its other half, and the latch
+# devices of one side face those of the other
 set latch_partners {
     xcrossp xcrossn xholdp xholdn xreslp xresln xresip xresin xsensepp xsensenp
     xsensepn xsensenn xoutpp1 xoutnp1 xoutpp2 xoutnp2 xoutpn1 xoutnn1 xoutpn2 xoutnn2
     xtail/1 xtail/2 xclkp/1 xclkp/2 xclkn/1 xclkn/2
+    xinp/1 xinp/2 xinn/1 xinn/2 xinp/3 xinp/4 xinn/3 xinn/4
 }
 proc partner {slot} {
     global latch_partners
+    if {[regexp {^(space|gap)} $slot]} { return $slot }
+    if {[regexp {^(.*)@$} $slot -> base]} { return [partner $base]@ }
     if {[string first + $slot] >= 0} {
         return [join [lmap part [lreverse [split $slot +]] { partner $part }] +]
     }
     set index [lsearch -exact $latch_partners $slot]
     if {$index >= 0} { return [lindex $latch_partners [expr {$index ^ 1}]] }
-    if {[regexp {^xc([pn])([0-9])$} $slot -> side k]} { return xlc$side$k }
-    if {[regexp {^xlc([pn])([0-9])$} $slot -> side k]} { return xc$side$k }
-    if {[regexp {^xsc([pn])([0-9])$} $slot -> side k]} { return xbc$side$k }
-    if {[regexp {^xbc([pn])([0-9])$} $slot -> side k]} { return xsc$side$k }
-    if {[regexp {^xsf([pn])([0-9])$} $slot -> side k]} { return xbf$side$k }
-    if {[regexp {^xbf([pn])([0-9])$} $slot -> side k]} { return xsf$side$k }
-    if {[regexp {^xf([pn])([0-9])([a-d])$} $slot -> side k unit]} {
-        return [fine_copy $side $k $unit]
-    }
-    if {[regexp {^xlf([pn])([0-9])([a-d])$} $slot -> side k unit]} {
-        return xf$side$k$unit
-    }
-    if {[regexp {^xlf([pn])([0-9])/([1-4])$} $slot -> side k unit]} {
-        return xf$side$k[format %c [expr {$unit + 96}]]
-    }
-    if {[regexp {^(x[a-z0-9]+)/([0-9]+)$} $slot -> base part]} {
-        set image [partner $base]
-        if {$image ne $base} { return $image/$part }
+    foreach {pattern image} {
+        {^xc([pn]\d)(/\d)$} xlc  {^xlc([pn]\d)(/\d)$} xc
+        {^xsc([pn]\d)(/\d)?$} xbc    {^xbc([pn]\d)(/\d)?$} xsc
+        {^xsf([pn]\d)(/\d)?$} xbf    {^xbf([pn]\d)(/\d)?$} xsf
+        {^xf([pn]\d[a-d])()$} xlf {^xlf([pn]\d[a-d])()$} xf
+    } {
+        if {[regexp $pattern $slot -> core part]} { return $image$core$part }
     }
     return $slot
 }
 
-# The balance copy of a fine unit is a device of its own, or a part of one
-# copy as wide as the whole group
-proc fine_copy {side k unit} {
-    global device
-    if {[info exists device(xlf$side$k$unit)]} { return xlf$side$k$unit }
-    return xlf$side$k/[expr {[scan $unit %c] - 96}]
-}
-
-proc mirrored_row {left centre} {
+# A row is given by its left half and its middle; the right half is the
+# mirror image. A shift moves both halves apart from the middle.
+proc add_row {name left centre {shift 0}} {
+    global rows row_left row_shift
     set right {}
     foreach slot [lreverse $left] { lappend right [partner $slot] }
-    return [concat $left $centre $right]
+    lappend rows $name [concat $left $centre $right]
+    set row_left($name) $left
+    set row_shift($name) $shift
 }
 
-# Trim rows. Every trim has a part in each half, placed about the centre line
-# like the input pair, and each balance copy takes the mirror place of the
-# part it balances in the same row, so that a trim drain and its balance node
-# are mirror images from the row to the switch. The parts of xcp and xcn in
-# one half share their tail diffusion and their width, with the inner place
-# alternating between inp and inn from one coarse step to the next. The two
-# switches of one step that sit on intp share their drain.
-set coarse_left {ntap}
-set coarse_low_left {ntap}
-set switch_left {ptap xsfp0+xbfn0 xsfp1+xbfn1 xsfp2+xbfn2 ptap}
-for {set k 6} {$k >= 0} {incr k -1} {
-    set pair [expr {$k % 2 ? [list xcn$k/1 xcp$k/1] : [list xcp$k/1 xcn$k/1]}]
-    set copy [lmap part [lreverse $pair] { string map {xc xlc /1 /2} $part }]
-    set row [expr {$k >= 4 ? "coarse_left" : "coarse_low_left"}]
-    lappend $row [join $pair +] [join $copy +]
-    lappend switch_left xscp$k+xbcn$k
+# Floor plan, top to bottom. Each coarse row holds one step: the two halves
+# of the p and n trim devices, their balance copies at the mirror places, and
+# the four enable switches in the middle, so that every trim drain is a short
+# track across the row. The two switches of a side face their drains on the
+# integration node to each other. Rows alternate in orientation, so that each
+# pair of rows shares the zone of tracks between them. A gap in the middle of
+# a row leaves room for the via stack of the tail.
+set middle space:0.3
+set rows {}
+foreach k {6 5 4 3 2 1 0} {
+    add_row coarse$k [list ptap ntap xlcp$k/2 xcn$k/1 xlcn$k/2 xcp$k/1 xbcn$k xscp$k@] $middle
 }
-lappend switch_left ptap xresip
 
-# The fine units of a group alternate with the copies of the units of the
-# other half, and the single units of the two sides sit beside the centre line.
-set fine_left {ntap xfp2a xfn2a xlfn2b xlfp2b xfp2c xfn2c xlfn2d xlfp2d}
-set lsb_left {ntap xfp1a xfn1a xlfn1b xlfp1b xfp0a xlfn0a}
+# The fine units and their gate-capacitor copies, two a side in each row, with
+# the inp gates on the inner left and the outer right places in every row.
+# Rows that share the drains of one trim group face each other.
+add_row fine_0 {ptap ntap xfn0a xfp0a xbfn0 xsfp0@} $middle
+add_row fine_p2a {ptap ntap xlfp2b xfp2a xsfp2/1 xsfp2/2@} $middle
+add_row fine_p2c {ptap ntap xlfp2d xfp2c space=xsfp2/1 space=xsfp2/2} $middle
+add_row fine_n2a {ptap ntap xfn2a xlfn2b xbfn2/1 xbfn2/2@} $middle
+add_row fine_n2c {ptap ntap xfn2c xlfn2d space=xbfn2/1 space=xbfn2/2} $middle
+add_row fine_p1 {ptap ntap xlfp1b xfp1a xbfn1 xsfp1@} $middle
+add_row fine_n1 {ptap ntap xfn1a xlfn1b space=xbfn1 space=xsfp1} $middle
 
-# Rows, top to bottom. The two rows of the input pair sit between the
-# switches and the latch, clear of the gate tracks of the switches. The tail
-# device sits in the row next to the latch.
-set rows [list \
-    coarse p [mirrored_row $coarse_left {ntap}] \
-    coarse_low p [mirrored_row $coarse_low_left {ntap}] \
-    fine p [mirrored_row $fine_left {ntap}] \
-    lsb p [mirrored_row $lsb_left {ntap}] \
-    switch n [mirrored_row $switch_left {ptap}] \
-    pair_a p {ntap dummy_c1 xinp/1 xinn/1 xinn/2 xinp/2 dummy_c2 ntap} \
-    pair_b p {ntap xtail/1 dummy_f1 xinn/3 xinp/3 xinp/4 xinn/4 dummy_f2 xtail/2 ntap} \
-    latch_p p [mirrored_row {ntap xsensepp xcrossp} {ntap:tail}] \
-    latch_n n [mirrored_row {ptap xsensepn xreslp xholdp} {ptap}] \
-    out_n n [mirrored_row {ptap xoutpn2 xoutpn1 xclkn/1} {ptap}] \
-    out_p p [mirrored_row {ntap xoutpp2 xoutpp1 xclkp/1} {ntap}]]
+# Input pair, ABBA across two rows with dummies at the row ends, and the
+# latch. Both rows of the pair face their drains outwards, so that intp takes
+# in one row the places that intn takes in the other, and both face up, so
+# that the drains of the two rows lie in different zones.
+add_row pair_a {ntap dummy xinp/1 xinn/1} gap:0.3
+add_row pair_b {ntap xtail/1 dummy xinn/3 xinp/3} gap:0.3
+set turned {pair_b up}
+# The cross-coupled pair and the reset switches of the integration nodes sit
+# with their stripe on that node right under its trunk.
+add_row latch_p {ntap xsensepp xcrossp@} {ntap:tail} 0.16
+add_row latch_n {ptap xsensepn xreslp xholdp xresip} {ptap} 0.16
+# Each output gate sits on the side of the sense inverter that drives it, and
+# the gates that take the other output sit next to the middle. The two
+# devices of a gate face their shared drain or stack node to each other.
+add_row out_n {ptap xclkn/1 xoutnn1@ xoutnn2@} {ptap}
+add_row out_p {ntap xclkp/1 xoutnp1 xoutnp2@} {ntap}
 
-# Split devices into equal parts
-foreach {row type slots} $rows {
+# Count the parts of each split device
+foreach {row slots} $rows {
     foreach slot $slots {
         foreach member [split $slot +] {
-            if {[regexp {^(x[a-z0-9]+)/[0-9]+$} $member -> base]} {
-                incr parts($base)
-            }
+            if {[regexp {^(x[a-z0-9]+)/[0-9]+@?$} $member -> base]} { incr parts($base) }
         }
     }
 }
 
+# Type, size and nets of a slot member
 proc part_size {slot} {
     global device parts
-    if {[string match dummy_* $slot]} {
+    set slot [string trimright $slot @]
+    if {$slot eq "dummy"} {
         lassign $device(xinp) type w l
         return [list $type [format %.3f [expr {double($w) / $parts(xinp)}]] $l vdd vdd vdd vdd]
     }
@@ -311,8 +255,7 @@ proc part_size {slot} {
     lassign $device($base) type w l d g s b
     if {[info exists parts($base)]} {
         # Parts are drawn on the 10 nm grid, because the generator rounds a
-        # finer width. A width that ends in 5 nm comes out 5 nm short, within
-        # the LVS tolerance, and the first parts take any spare 10 nm step.
+        # finer width. The first parts take any spare 10 nm step.
         set n $parts($base)
         set steps [expr {int($w / 0.01 + 1e-6)}]
         set w [expr {($steps / $n + ($index <= $steps % $n)) * 0.01}]
@@ -320,9 +263,7 @@ proc part_size {slot} {
     return [list $type [format %.3f $w] $l $d $g $s $b]
 }
 
-# Draw each device size once and read its shapes back
-file delete -force $out_dir
-file mkdir $out_dir
+# Read the rectangles of a saved cell, in um
 proc read_mag {file} {
     set shapes {}
     set layer ""
@@ -353,310 +294,593 @@ proc bounds {shapes layers {test {}}} {
     return $box
 }
 
-# The gate contact sits higher than the kit's default, whose metal comes
-# within 0.18 um of a narrow device's drain metal; a raised contact lets two
-# devices that share a drain stagger their gate contacts.
-proc device_cell {type w l {raised 0}} {
+# Draw a device with the kit generator and read back its outline, its
+# diffusion, the metal2 of its two stripes and its gate, and its well. The
+# gate contact is on top for a row that faces up and below for one that faces
+# down. A raised contact lets the two gates of a joined pair stagger.
+proc device_cell {type w l orient {raised 0}} {
     global cells out_dir
-    set key $type/$w/$l/$raised
+    set key $type/$w/$l/$orient/$raised
     if {[info exists cells($key)]} { return $cells($key) }
     set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-    set contact [expr {$raised ? 0.95 : 0.40}]
+    set top [expr {$orient eq "up"}]
+    set contact [expr {$raised ? 0.8 : 0.40}]
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 m 1 guard 0 \
-        topc 1 botc 0 gate_to_polycont $contact doports 0]
+        topc $top botc [expr {!$top}] gate_to_polycont $contact doports 0]
     load $cell
     save $out_dir/$cell.mag
     set shapes [read_mag $out_dir/$cell.mag]
-    set active {pdiff ndiff pdiffc ndiffc pmos nmos}
-    set all {pdiff ndiff pdiffc ndiffc pmos nmos poly polycont metal1 via1 metal2}
-    set outline [bounds $shapes $all]
-    set diff [bounds $shapes $active]
-    set diff_top [lindex $diff 3]
-    set left [bounds $shapes {metal2 via1} "expr {\$x2 < 0 && \$y2 <= $diff_top}"]
-    set right [bounds $shapes {metal2 via1} "expr {\$x1 > 0 && \$y2 <= $diff_top}"]
-    set gate [bounds $shapes {metal2 via1} "expr {\$y1 >= $diff_top}"]
-    set pad_left [bounds $shapes {metal1} [format {expr {$x2 <= 0 && $y2 < %s}} [lindex $gate 1]]]
-    set pad_right [bounds $shapes {metal1} [format {expr {$x1 >= 0 && $y2 < %s}} [lindex $gate 1]]]
+    set outline [bounds $shapes {pdiff ndiff pdiffc ndiffc pmos nmos poly polycont metal1 via1 metal2}]
+    set diff [bounds $shapes {pdiff ndiff pdiffc ndiffc pmos nmos}]
+    lassign $diff - dy1 - dy2
+    set left [bounds $shapes {metal2} "expr {\$x2 < 0 && \$y1 >= $dy1 - 0.1 && \$y2 <= $dy2 + 0.1}"]
+    set right [bounds $shapes {metal2} "expr {\$x1 > 0 && \$y1 >= $dy1 - 0.1 && \$y2 <= $dy2 + 0.1}"]
+    set gate [bounds $shapes {metal2} "expr {\$y1 >= $dy2 || \$y2 <= $dy1}"]
+    set left1 [bounds $shapes {metal1} "expr {\$x2 <= [lindex $left 2] + 0.1 && \$y1 >= $dy1 - 0.15 && \$y2 <= $dy2 + 0.15}"]
+    set right1 [bounds $shapes {metal1} "expr {\$x1 >= [lindex $right 0] - 0.1 && \$y1 >= $dy1 - 0.15 && \$y2 <= $dy2 + 0.15}"]
+    set gate1 [bounds $shapes {metal1} "expr {\$y1 >= $dy2 || \$y2 <= $dy1}"]
     set well [bounds $shapes {nwell}]
-    set cells($key) [list $cell $outline $left $right $gate $pad_left $pad_right $well]
+    set cells($key) [list $cell $outline $diff $left $right $gate $left1 $right1 $gate1 $well]
     return $cells($key)
 }
 
-# Two devices joined by + share their middle diffusion
-proc joined {slot} { return [split $slot +] }
+# Slot kinds: a tap, a gap as wide as a switch that the row does without
+# (kept out of wells like the switch), or a device or joined pair of one type
+proc slot_kind {slot} {
+    if {[regexp {^([np])tap} $slot -> type]} { return ${type}tap }
+    if {[string match space* $slot]} { return space }
+    if {[string match gap* $slot]} { return gap }
+    return [lindex [part_size [lindex [split $slot +] 0]] 0]
+}
 
-proc stripe_offset {box} { expr {([lindex $box 0] + [lindex $box 2]) / 2.0} }
+# Bulk net of the well under a slot, empty outside a well
+proc slot_well {slot} {
+    if {[regexp {^ntap(:(\w+))?$} $slot -> - net]} { return [expr {$net eq "" ? "vdd" : $net}] }
+    if {[slot_kind $slot] ne "p"} { return "" }
+    return [lindex [part_size [lindex [split $slot +] 0]] 6]
+}
+
+proc centre {box} { expr {([lindex $box 0] + [lindex $box 2]) / 2.0} }
 
 # A joined pair is one device wide plus the pitch of the second device
-proc slot_width {slot} {
+proc slot_width {slot orient} {
     if {[string match ?tap* $slot]} { return 1.0 }
-    set members [joined $slot]
+    if {[regexp {^(space|gap):(.*)$} $slot -> - width]} { return $width }
+    if {[regexp {^space=(.*)$} $slot -> image]} { return [slot_width $image $orient] }
+    set slot [string trimright $slot @]
+    set members [split $slot +]
     lassign [part_size [lindex $members 0]] type w l
-    lassign [device_cell $type $w $l] - outline - right
+    lassign [device_cell $type $w $l $orient] - outline - - right
     set width [expr {[lindex $outline 2] - [lindex $outline 0]}]
-    if {[llength $members] == 2} {
-        set width [expr {$width + 2 * [stripe_offset $right]}]
-    }
+    if {[llength $members] == 2} { set width [expr {$width + 2 * [centre $right]}] }
     return $width
 }
 
 # Draw every device cell before the top cell is opened: drawing one makes it
-# the edit cell.
+# the edit cell
+file delete -force $out_dir
+file mkdir $out_dir
 puts "comparator: drawing the device cells"
-foreach {row type slots} $rows {
+set row_names {}
+foreach {row slots} $rows {
+    set orient($row) [expr {[llength $row_names] % 2 ? "down" : "up"}]
+    if {[dict exists $turned $row]} { set orient($row) [dict get $turned $row] }
+    lappend row_names $row
     foreach slot $slots {
-        if {[string match ?tap* $slot]} continue
-        set members [joined $slot]
-        foreach part $members {
-            lassign [part_size $part] type w l
-            device_cell $type $w $l
-            if {[llength $members] == 2} { device_cell $type $w $l 1 }
+        slot_width $slot $orient($row)
+        slot_width [partner $slot] $orient($row)
+        set members [split $slot +]
+        if {[llength $members] == 2 && ![string match space* $slot]} {
+            lassign [part_size [lindex $members 0]] type w l
+            device_cell $type $w $l $orient($row) 1
         }
     }
 }
 
-puts "comparator: placing [llength [array names cells]] device cells in [expr {[llength $rows] / 3}] rows"
+puts "comparator: placing [llength [array names cells]] device cells in [llength $row_names] rows"
 addpath $out_dir
 load comparator
 units microns
 snap internal
 box values 0 0 0 0
 
-# Lay out each row's slots in x, keeping track of well groups
-proc slot_well {slot} {
-    global device
-    if {[regexp {^ntap(:(\w+))?$} $slot -> - net]} {
-        return [expr {$net eq "" ? "vdd" : $net}]
-    }
-    if {[string match ptap* $slot]} { return "" }
-    lassign [part_size [lindex [joined $slot] 0]] type w l d g s b
-    return [expr {$type eq "p" ? $b : ""}]
+# Place each row's slots from the middle outwards, so that rows with the same
+# middle line up, with a well gap wherever the bulk net changes and a wider one
+# between the types. The taps at the row ends then move out to one edge for
+# all rows, so that the supply trunks meet them.
+proc gap_between {a b} {
+    global device_gap well_gap
+    if {[slot_kind $a] eq "gap" || [slot_kind $b] eq "gap"} { return $device_gap }
+    set wa [slot_well $a]
+    set wb [slot_well $b]
+    if {$wa ne "" && $wb ne ""} { return [expr {$wa eq $wb ? $device_gap : $well_gap}] }
+    if {($wa ne "") != ($wb ne "")} { return 0.75 }
+    return $device_gap
 }
 
-set placed {}
-foreach {row type slots} $rows {
-    set x 0
-    set previous ""
-    set xs {}
-    foreach slot $slots {
-        set well [slot_well $slot]
-        if {$xs ne "" && $type eq "p" && $well ne $previous} {
-            set x [expr {$x + $well_gap}]
-        }
-        # a slot is as wide as its mirror image, so that the halves stay mirrored
-        set width [expr {max([slot_width $slot], [slot_width [partner $slot]])}]
-        lappend xs [list $slot $x $width $well]
-        set x [expr {$x + $width + $device_gap}]
-        set previous $well
-    }
-    set total [expr {$x - $device_gap}]
-    set centred {}
-    foreach item $xs {
-        lassign $item slot x width well
-        lappend centred [list $slot [expr {$x - $total / 2.0}] $width $well]
-    }
-    dict set placed $row $centred
-}
-
-# Collect terminals: each gate goes up to its row's gate channel, each
-# diffusion terminal down to its row's diffusion channel
-set row_names {}
-foreach {row type slots} $rows { lappend row_names $row }
-set channels {}
-foreach row $row_names { lappend channels gate_$row diff_$row }
-
-set row_shapes {}
+set edge 0
 foreach row $row_names {
-    set top 0
-    set items {}
-    foreach item [dict get $placed $row] {
-        lassign $item slot x width well
-        set centre [expr {$x + $width / 2.0}]
-        if {[regexp {^([np])tap(:(\w+))?$} $slot -> tap_type - net]} {
-            if {$net eq ""} { set net [expr {$tap_type eq "n" ? "vdd" : "vss"}] }
-            lappend items [list tap $slot $centre $tap_type $net]
-            set top [expr {max($top, 0.6)}]
+    set slots [dict get $rows $row]
+    set sides [llength $row_left($row)]
+    set middle_slots [lrange $slots $sides end-$sides]
+    set width 0
+    set previous ""
+    foreach slot $middle_slots {
+        if {$previous ne ""} { set width [expr {$width + [gap_between $previous $slot]}] }
+        set width [expr {$width + [slot_width $slot $orient($row)]}]
+        set previous $slot
+    }
+    set x [expr {-$width / 2.0 - $row_shift($row)}]
+    set left {}
+    set inner [expr {[llength $middle_slots] ? [lindex $middle_slots 0] : ""}]
+    foreach slot [lreverse $row_left($row)] {
+        if {$inner ne ""} { set x [expr {$x - [gap_between $slot $inner]}] }
+        # a slot is as wide as its mirror image, so that the halves stay mirrored
+        set w [expr {max([slot_width $slot $orient($row)], [slot_width [partner $slot] $orient($row)])}]
+        lappend left [list $slot [expr {$x - $w / 2.0}]]
+        set x [expr {$x - $w}]
+        set inner $slot
+    }
+    set x [expr {-$width / 2.0}]
+    set centred {}
+    set previous ""
+    foreach slot $middle_slots {
+        if {$previous ne ""} { set x [expr {$x + [gap_between $previous $slot]}] }
+        set w [slot_width $slot $orient($row)]
+        lappend centred [list $slot [expr {$x + $w / 2.0}]]
+        set x [expr {$x + $w}]
+        set previous $slot
+    }
+    set left [lreverse $left]
+    set right [lmap item [lreverse $left] { list [partner [lindex $item 0]] [expr {-[lindex $item 1]}] }]
+    set placed($row) [concat $left $centred $right]
+    set taps($row) 0
+    while {[string match ?tap* [lindex $left $taps($row) 0]]} { incr taps($row) }
+    if {$taps($row)} { set edge [expr {max($edge, -[lindex $left [expr {$taps($row) - 1}] 1])}] }
+}
+foreach row $row_names {
+    if {!$taps($row)} continue
+    set shift [expr {-$edge - [lindex $placed($row) [expr {$taps($row) - 1}] 1]}]
+    for {set i 0} {$i < $taps($row)} {incr i} {
+        lset placed($row) $i 1 [expr {[lindex $placed($row) $i 1] + $shift}]
+        lset placed($row) end-$i 1 [expr {[lindex $placed($row) end-$i 1] - $shift}]
+    }
+}
+set outer_edge [expr {$edge + 1.75}]
+
+# Shift a box
+proc moved {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+# Place one device cell at its slot. Stripe nets are given left to right;
+# terminals face the gate side or the diffusion side of the row, and each
+# records the span of its metal2, for a via stack from a trunk above it, and
+# its group: terminals that metal1 already joins share one.
+proc place_cell {row type w l raised x left_net gate_net right_net bulk} {
+    global orient row_cells row_terms row_boxes row_wells row_stripes group_count
+    set up [expr {$orient($row) eq "up"}]
+    lassign [device_cell $type $w $l $orient($row) $raised] cell outline diff left right gate left1 right1 gate1 well
+    set origin [expr {$x - [centre $diff]}]
+    set lift [expr {$up ? -[lindex $diff 3] : -[lindex $diff 1]}]
+    lappend row_cells($row) [list $cell $origin $lift]
+    lappend row_boxes($row) outline {*}[moved $outline $origin $lift]
+    set diff_side [expr {$up ? "bottom" : "top"}]
+    set gate_side [expr {$up ? "top" : "bottom"}]
+    set tied [incr group_count]
+    lassign [moved $gate1 $origin $lift] gx1 gy1 gx2 gy2
+    foreach stripe [list $left $right] stripe1 [list $left1 $right1] net [list $left_net $right_net] {
+        lassign [moved $stripe $origin $lift] x1 y1 x2 y2
+        set group [expr {$net eq $gate_net ? $tied : [incr group_count]}]
+        lappend row_terms($row) [list $diff_side $net [expr {($x1 + $x2) / 2.0}] $x1 $x2 [expr {$up ? $y1 : $y2}] \
+            diff $group $x1 $y1 $x2 $y2]
+
+        # lengthen a small stripe to the metal1 minimum area, away from the gate
+        lassign [moved $stripe1 $origin $lift] x1 y1 x2 y2
+        set short [expr {0.09 / ($x2 - $x1) - ($y2 - $y1)}]
+        if {$short > 0} {
+            set short [expr {$short + 0.01}]
+            if {$up} { set y1 [expr {$y1 - $short}] } else { set y2 [expr {$y2 + $short}] }
+            lappend row_boxes($row) metal1 $x1 $y1 $x2 $y2
+        }
+        lappend row_stripes($row) [list $net $x1 $y1 $x2 $y2]
+
+        # a gate on the same net as a stripe is tied to it in metal1
+        if {$net eq $gate_net} {
+            lappend row_boxes($row) metal1 $x1 [expr {min($y1, $gy1)}] $x2 [expr {max($y2, $gy2)}]
+            lappend row_boxes($row) metal1 [expr {min($x1, $gx1)}] $gy1 [expr {max($x2, $gx2)}] $gy2
+        }
+    }
+    lassign [moved $gate $origin $lift] x1 y1 x2 y2
+    lappend row_terms($row) [list $gate_side $gate_net [expr {($x1 + $x2) / 2.0}] $x1 $x2 \
+        [expr {$up ? $y2 : $y1}] gate $tied $gx1 $gy1 $gx2 $gy2]
+    if {$type eq "p"} { lappend row_wells($row) [list $bulk {*}[moved $well $origin $lift]] }
+}
+
+# Draw a tap's diffusion, contact and metal, and give it a terminal on the
+# diffusion side of the row
+proc place_tap {row x type net} {
+    global orient row_terms row_boxes row_wells group_count
+    set up [expr {$orient($row) eq "up"}]
+    set sign [expr {$up ? -1 : 1}]
+    set diff [expr {$type eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
+    foreach {layer half y1 y2} [list $diff 0.5 0 0.42 $contact 0.4 0.13 0.29 metal1 0.45 0.06 0.36 \
+            via1 0.1 0.11 0.31 metal2 0.1 0.06 0.36] {
+        lappend row_boxes($row) $layer [expr {$x - $half}] [expr {$sign * $y1}] [expr {$x + $half}] [expr {$sign * $y2}]
+    }
+    lappend row_terms($row) [list [expr {$up ? "bottom" : "top"}] $net $x [expr {$x - 0.1}] [expr {$x + 0.1}] \
+        [expr {$sign * 0.36}] tap [incr group_count] [expr {$x - 0.45}] [expr {$sign * 0.06}] \
+        [expr {$x + 0.45}] [expr {$sign * 0.36}]]
+    if {$type eq "n"} {
+        lappend row_wells($row) [list $net [expr {$x - 0.75}] [expr {$up ? -0.73 : -0.31}] \
+            [expr {$x + 0.75}] [expr {$up ? 0.31 : 0.73}]]
+    }
+}
+
+# Build each row: cells, terminals, extra shapes and wells. Single devices
+# face their drain to the middle, except those marked @ and those in rows
+# listed to face it outwards.
+set drain_out {pair_a pair_b}
+set group_count 0
+foreach row $row_names {
+    set row_cells($row) {}
+    set row_terms($row) {}
+    set row_boxes($row) {}
+    set row_wells($row) {}
+    set row_stripes($row) {}
+    foreach item $placed($row) {
+        lassign $item slot x
+        if {[string match space* $slot] || [string match gap* $slot]} continue
+        if {[regexp {^([np])tap(:(\w+))?$} $slot -> type - net]} {
+            if {$net eq ""} { set net [expr {$type eq "n" ? "vdd" : "vss"}] }
+            place_tap $row $x $type $net
             continue
         }
-        # place each device and list its terminals, x absolute and y from the row bottom
-        set members [joined $slot]
-        set placements {}
-        set terminals {}
+        set members [split $slot +]
         if {[llength $members] == 1} {
             lassign [part_size $slot] type w l d g s b
-            lassign [device_cell $type $w $l] cell outline left right gate pad_left pad_right well
-            set origin [expr {$centre - ([lindex $outline 0] + [lindex $outline 2]) / 2.0}]
-            set lift [expr {-[lindex $outline 1]}]
-            # mirror the right half so that both halves face the centre line alike
-            if {$centre > 0.01} { lassign [list $s $d] d s }
-            lappend placements [list $cell $origin $lift $outline $well]
-            lappend terminals [list diff [expr {$origin + [stripe_offset $left]}] \
-                [expr {$lift + [lindex $left 1] + 0.1}] $d [list $origin $lift $pad_left]]
-            lappend terminals [list diff [expr {$origin + [stripe_offset $right]}] \
-                [expr {$lift + [lindex $right 1] + 0.1}] $s [list $origin $lift $pad_right]]
-            lappend terminals [list gate [expr {$origin + [stripe_offset $gate]}] \
-                [expr {$lift + [lindex $gate 3] - 0.1}] $g {}]
-        } else {
-            # the inner device of a joined pair has the raised gate contact
-            lassign $members first second
-            lassign [part_size $first] type w l d1 g1 s1
-            lassign [part_size $second] - - - d2 g2 s2
-            set shared [expr {$d1 eq $d2 || $d1 eq $s2 ? $d1 : $s1}]
-            set outer1 [expr {$d1 eq $shared ? $s1 : $d1}]
-            set outer2 [expr {$d2 eq $shared ? $s2 : $d2}]
-            set offset [stripe_offset [lindex [device_cell $type $w $l] 3]]
-            set raise_first [expr {$centre > 0.01}]
-            foreach part [list $first $second] sign {-1 1} raised [list $raise_first [expr {!$raise_first}]] \
-                    outer [list $outer1 $outer2] gate_net [list $g1 $g2] {
-                lassign [device_cell $type $w $l $raised] cell outline left right gate pad_left pad_right well
-                set origin [expr {$centre + $sign * $offset}]
-                set lift [expr {-[lindex $outline 1]}]
-                lappend placements [list $cell $origin $lift $outline $well]
-                set stripe [expr {$sign < 0 ? $left : $right}]
-                set pad [expr {$sign < 0 ? $pad_left : $pad_right}]
-                lappend terminals [list diff [expr {$origin + [stripe_offset $stripe]}] \
-                    [expr {$lift + [lindex $stripe 1] + 0.1}] $outer [list $origin $lift $pad]]
-                lappend terminals [list gate [expr {$origin + [stripe_offset $gate]}] \
-                    [expr {$lift + [lindex $gate 3] - 0.1}] $gate_net {}]
-                if {$sign < 0} {
-                    lappend terminals [list diff [expr {$origin + [stripe_offset $right]}] \
-                        [expr {$lift + [lindex $right 1] + 0.1}] $shared [list $origin $lift $pad_right]]
-                }
+            set inwards [expr {[lsearch -exact $drain_out $row] < 0 && ![string match *@ $slot]}]
+            if {($x < 0) == $inwards} {
+                place_cell $row $type $w $l 0 $x $s $g $d $b
+            } else {
+                place_cell $row $type $w $l 0 $x $d $g $s $b
             }
-        }
-        foreach placement $placements {
-            lassign $placement cell origin lift outline
-            set top [expr {max($top, [lindex $outline 3] + $lift)}]
-        }
-        lappend items [list device $slot $placements $terminals]
-    }
-    dict set row_shapes $row [list $top $items]
-}
-
-# Gather the stub x positions of each net in each channel
-foreach row $row_names {
-    lassign [dict get $row_shapes $row] top items
-    foreach item $items {
-        if {[lindex $item 0] eq "tap"} {
-            lassign $item - slot centre tap_type net
-            lappend netx(diff_$row|$net) $centre
             continue
         }
-        lassign $item - slot placements terminals
-        foreach terminal $terminals {
-            lassign $terminal kind x y net
-            lappend netx(${kind}_$row|$net) $x
+
+        # a joined pair shares its middle stripe, and staggers its gate
+        # contacts by raising the inner one
+        lassign $members first second
+        lassign [part_size $first] type w l d1 g1 s1 b
+        lassign [part_size $second] - - - d2 g2 s2
+        set shared [expr {$d1 eq $d2 || $d1 eq $s2 ? $d1 : $s1}]
+        set outer1 [expr {$d1 eq $shared ? $s1 : $d1}]
+        set outer2 [expr {$d2 eq $shared ? $s2 : $d2}]
+        lassign [device_cell $type $w $l $orient($row)] - - - - right
+        set offset [centre $right]
+        place_cell $row $type $w $l [expr {$x > 0}] [expr {$x - $offset}] $outer1 $g1 $shared $b
+        place_cell $row $type $w $l [expr {$x < 0}] [expr {$x + $offset}] $shared $g2 $outer2 $b
+    }
+}
+
+# Join terminal groups: find the group a terminal belongs to
+proc group_of {group} {
+    global merged
+    while {[info exists merged($group)]} { set group $merged($group) }
+    return $group
+}
+proc merge_groups {a b} {
+    global merged
+    set a [group_of $a]
+    set b [group_of $b]
+    if {$a ne $b} { set merged($b) $a }
+}
+
+set bars {}
+
+# Two neighbouring gates of one net in a row are joined by a metal1 bar at
+# their contacts, and a tap by a metal1 bridge to the stripe beside it when
+# they share a net
+foreach row $row_names {
+    set gates [lsort -real -index 2 [lsearch -all -inline -index 6 $row_terms($row) gate]]
+    foreach a [lrange $gates 0 end-1] b [lrange $gates 1 end] {
+        lassign $a - anet ax - - - - agroup ax1 ay1 ax2 ay2
+        lassign $b - bnet bx - - - - bgroup bx1 by1 bx2 by2
+        if {$anet ne $bnet || $bx - $ax > 2.5} continue
+        lappend row_boxes($row) metal1 $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+        merge_groups $agroup $bgroup
+        lappend bars $anet $row [expr {($ax + $bx) / 2.0}] [expr {($ay1 + $ay2) / 2.0}]
+    }
+    set stripes [lsort -real -index 2 [lsearch -all -inline -index 6 $row_terms($row) diff]]
+    foreach a [lrange $stripes 0 end-1] b [lrange $stripes 1 end] {
+        lassign $a - anet ax - - - - agroup ax1 ay1 ax2 ay2
+        lassign $b - bnet bx - - - - bgroup bx1 by1 bx2 by2
+        if {$anet ne $bnet || $bx - $ax > 0.6 || $bx - $ax < 0.05 || $anet eq "tail"} continue
+        lappend row_boxes($row) metal2 $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+        merge_groups $agroup $bgroup
+    }
+    foreach tap [lsearch -all -inline -index 6 $row_terms($row) tap] {
+        lassign $tap - net tx - - - - tgroup mx1 my1 mx2 my2
+        foreach term [lsearch -all -inline -index 6 $row_terms($row) diff] {
+            lassign $term - snet sx - - - - sgroup
+            if {$snet ne $net || abs($sx - $tx) > 1.1} continue
+            foreach stripe $row_stripes($row) {
+                lassign $stripe stnet x1 y1 x2 y2
+                if {$stnet ne $net || abs(($x1 + $x2) / 2.0 - $sx) > 0.01} continue
+                lappend row_boxes($row) metal1 [expr {min($mx2, $x1)}] $my1 [expr {max($mx1, $x2)}] $my2
+                merge_groups $tgroup $sgroup
+            }
         }
     }
 }
 
-# Find each net's mirror image: the net whose stubs lie at the negated x in
-# every channel. Mirror pairs get mirrored trunks and share a track.
-proc signature {net sign} {
-    global netx channels
-    set parts {}
-    foreach channel $channels {
-        if {![info exists netx($channel|$net)]} continue
-        set xs {}
-        foreach x $netx($channel|$net) { lappend xs [format %.3f [expr {$sign * $x + 0.0}]] }
-        lappend parts $channel:[join [lsort -real $xs] ,]
+# The tail runs in each row as a metal1 bus on the diffusion side, beyond the
+# stripes, with a via stack in the middle of the row up to its trunk
+foreach row $row_names {
+    set tails [lsearch -all -inline -index 0 $row_stripes($row) tail]
+    if {![llength $tails]} continue
+    set up [expr {$orient($row) eq "up"}]
+    set level [expr {$up ? 1e9 : -1e9}]
+    foreach stripe $row_stripes($row) {
+        lassign $stripe - x1 y1 x2 y2
+        set level [expr {$up ? min($level, $y1) : max($level, $y2)}]
     }
-    return [join $parts ";"]
-}
-set nets {}
-foreach key [array names netx] { dict set nets [lindex [split $key |] 1] 1 }
-set nets [lsort [dict keys $nets]]
-set by_signature {}
-foreach net $nets { dict set by_signature [signature $net 1] $net }
-set mirror {}
-foreach {net image} [concat $crossing_order $mirror_pairs] {
-    dict set mirror $net $image
-    dict set mirror $image $net
-}
-foreach net $nets {
-    set image [signature $net -1]
-    if {[dict exists $by_signature $image]} { dict set mirror $net [dict get $by_signature $image] }
+    foreach {layer x1 y1 x2 y2} $row_boxes($row) {
+        if {$layer ne "metal1"} continue
+        set level [expr {$up ? min($level, $y1) : max($level, $y2)}]
+    }
+    set near [expr {$up ? $level - 0.18 : $level + 0.18}]
+    set far [expr {$up ? $near - 0.2 : $near + 0.2}]
+    set xs [concat 0.0 [lmap stripe $tails { centre [lrange $stripe 1 end] }]]
+    lappend row_boxes($row) metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {min($near, $far)}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {max($near, $far)}]
+    foreach stripe $tails {
+        lassign $stripe - x1 y1 x2 y2
+        lappend row_boxes($row) metal1 $x1 [expr {$up ? $near : $y2}] $x2 [expr {$up ? $y1 : $near}]
+    }
+    set bus [incr group_count]
+    foreach term $row_terms($row) {
+        if {[lindex $term 1] eq "tail"} { merge_groups $bus [lindex $term 7] }
+    }
+    lappend row_terms($row) [list [expr {$up ? "bottom" : "top"}] tail 0.0 -0.1 0.1 $far bus $bus]
 }
 
-# Choose metal4 trunks for nets that span channels
-set net_channels {}
-foreach key [array names netx] {
-    lassign [split $key |] channel net
-    dict lappend net_channels $net [lsearch -exact $channels $channel]
+# Row extents from their shapes
+foreach row $row_names {
+    set top -1e9
+    set bottom 1e9
+    foreach {layer x1 y1 x2 y2} $row_boxes($row) {
+        set top [expr {max($top, $y2)}]
+        set bottom [expr {min($bottom, $y1)}]
+    }
+    set extent($row) [list $top $bottom]
 }
-proc trunk_free {x low high clear} {
-    global taken
-    foreach {ox olow ohigh oclear} $taken {
-        if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < max($clear, $oclear)} { return 0 }
+
+# Gather terminals into zones: zone i lies above row i, and the last zone
+# below the last row
+set zone_count [expr {[llength $row_names] + 1}]
+set zone_terms {}
+set index 0
+foreach row $row_names {
+    foreach term $row_terms($row) {
+        lassign $term side net x x1 x2 y kind group bx1 by1 bx2 by2
+        set zone [expr {$side eq "top" ? $index : $index + 1}]
+        set area [expr {$kind eq "diff" ? ($bx2 - $bx1) * ($by2 - $by1) : ($kind eq "gate" ? ($x2 - $x1) * 0.29 : 0)}]
+        set entry [list $x $y $row $x1 $x2 $kind $group $area]
+        set terms [expr {[dict exists $zone_terms $zone $net] ? [dict get $zone_terms $zone $net] : {}}]
+        if {[lsearch -exact $terms $entry] < 0} { dict set zone_terms $zone $net [concat $terms [list $entry]] }
+    }
+    incr index
+}
+
+proc slot_x {row slot} {
+    global placed
+    foreach item $placed($row) {
+        if {[lindex $item 0] eq $slot} { return [lindex $item 1] }
+    }
+    error "no slot $slot in row $row"
+}
+proc row_index {row} {
+    global row_names
+    return [lsearch -exact $row_names $row]
+}
+
+# Nets that are their own mirror image get trunks and tracks symmetric
+# about the centre line
+set common_nets {reset clk vss vdd tail}
+
+# Mirror images of nets, for trunk places and track order
+set mirror_pairs {inp inn intp intn latchp latchn latchpb latchnb outp outn stackp stackn}
+foreach k {0 1 2 3 4 5 6} { lappend mirror_pairs coarsep$k loadcp$k coarsen$k loadcn$k }
+foreach k {0 1 2} { lappend mirror_pairs finep$k loadfp$k finen$k loadfn$k }
+set mirror {}
+foreach {a b} $mirror_pairs { dict set mirror $a $b; dict set mirror $b $a }
+proc image_of {net} {
+    global mirror
+    expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}
+}
+
+# Fixed trunks: net, layer, x, first and last row served. The input trunks
+# run on metal5, clear of the metal4 trunks, and sit right over the gates of
+# the trim devices so that each gate meets its trunk through a via stack. The
+# trunks over the coarse and the fine rows meet in the zone between them, and
+# those of the two halves in the zone above the pair.
+proc zone_range {first last} {
+    list [row_index $first] [expr {[row_index $last] + 1}]
+}
+set trunks {}
+set joins {}
+foreach {net coarse_slot fine_x} [list \
+        inp xcp6/1 [slot_x fine_p2a xfp2a] inp xcp6/2 [slot_x fine_p2a xfp2b] \
+        inn xcn6/1 [expr {-[slot_x fine_p2a xfp2b]}] inn xcn6/2 [expr {-[slot_x fine_p2a xfp2a]}]] {
+    set x_coarse [slot_x coarse6 $coarse_slot]
+    # a coarse trunk within reach of the fine gates runs straight on over them
+    if {abs($x_coarse - $fine_x) < 0.3} {
+        lappend trunks [list $net metal5 $x_coarse {*}[zone_range coarse6 pair_b]]
+        continue
+    }
+    lappend trunks [list $net metal5 $x_coarse {*}[zone_range coarse6 coarse0]]
+    lappend trunks [list $net metal5 $fine_x {*}[zone_range fine_0 pair_b]]
+    lappend joins [list $net [row_index fine_0] $x_coarse $fine_x]
+}
+set zone [row_index pair_a]
+foreach net {inp inn} {
+    set xs {}
+    foreach trunk $trunks {
+        lassign $trunk tnet - x z1 z2
+        if {$tnet eq $net && $z1 <= $zone && $zone <= $z2} { lappend xs $x }
+    }
+    lappend joins [list $net $zone {*}$xs]
+}
+
+# The integration nodes run down the enable switches of every trim row
+set last_zone [llength $row_names]
+set x_int [tcl::mathfunc::max {*}[lmap term [lsearch -all -inline -index 1 $row_terms(coarse6) intp] { lindex $term 2 }]]
+lappend trunks [list intp metal4 $x_int 0 $last_zone]
+lappend trunks [list intn metal4 [expr {-$x_int}] 0 $last_zone]
+
+# Supply trunks over the taps at the row ends and over the balance copies of
+# the coarse rows, whose gates are tied to their sources, all joined above
+# the first row
+set vdd_xs [list [expr {-$edge}] $edge]
+lappend trunks [list vdd metal4 [expr {-$edge}] 0 $last_zone] [list vdd metal4 $edge 0 $last_zone]
+foreach slot {xlcn6/2 xlcp6/2 xlcn6/1 xlcp6/1} {
+    lappend trunks [list vdd metal4 [slot_x coarse6 $slot] {*}[zone_range coarse6 coarse0]]
+    lappend vdd_xs [slot_x coarse6 $slot]
+}
+lappend joins [list vdd 0 {*}$vdd_xs]
+
+# The enable switches of the trim rows are far from the taps of the latch,
+# so the trim rows end in substrate taps as well, under their own trunks
+lappend trunks [list vss metal4 [expr {-$outer_edge}] 0 $last_zone] [list vss metal4 $outer_edge 0 $last_zone]
+lappend trunks [list tail metal5 0.0 0 $last_zone]
+
+# Terminals right under a trunk of their net meet it through a via stack.
+# Of the other terminals of a group that metal1 already joins, none is routed
+# once one of them meets a trunk, and only one otherwise; the rest end in a
+# short metal2 stub that gives their pad its minimum area.
+set stacks {}
+set dead_ends {}
+set connected {}
+set stacked {}
+dict for {zone nets} $zone_terms {
+    dict for {net terms} $nets {
+        foreach term $terms {
+            lassign $term x y row x1 x2 kind group area
+            foreach trunk $trunks {
+                lassign $trunk tnet layer tx z1 z2
+                if {$tnet ne $net || $zone < $z1 || $zone > $z2} continue
+                if {$tx < $x1 + 0.095 || $tx > $x2 - 0.095} continue
+                lappend stacks [list $zone $net $tx $y $row $layer $kind $area]
+                dict set connected [group_of $group] 1
+                dict set stacked [list $zone $term] 1
+                break
+            }
+        }
+    }
+}
+set kept {}
+dict for {zone nets} $zone_terms {
+    dict for {net terms} $nets {
+        set rest {}
+        foreach term $terms {
+            if {[dict exists $stacked [list $zone $term]]} continue
+            lassign $term x y row x1 x2 kind group area
+            set group [group_of $group]
+            if {[dict exists $connected $group] || [dict exists $kept $group]} {
+                lappend dead_ends [list $zone $x $y $row $kind $area]
+                continue
+            }
+            dict set kept $group 1
+            lappend rest $term
+        }
+        dict set zone_terms $zone $net $rest
+    }
+}
+
+# A net left with a single terminal in a single zone, and no trunk, needs no track
+set fixed_nets [lsort -unique [lmap trunk $trunks { lindex $trunk 0 }]]
+set terminal_count {}
+dict for {zone nets} $zone_terms {
+    dict for {net terms} $nets { dict incr terminal_count $net [llength $terms] }
+}
+dict for {zone nets} $zone_terms {
+    dict for {net terms} $nets {
+        if {[llength $terms] == 1 && [dict get $terminal_count $net] == 1 && [lsearch -exact $fixed_nets $net] < 0
+                && [lsearch -exact -index 0 $joins $net] < 0} {
+            lassign [lindex $terms 0] x y row - - kind - area
+            lappend dead_ends [list $zone $x $y $row $kind $area]
+            dict set zone_terms $zone $net {}
+        }
+    }
+}
+
+# Other nets that reach more than one zone get a metal4 trunk, a mirror pair
+# at mirrored places
+set zones_of {}
+dict for {zone nets} $zone_terms {
+    dict for {net terms} $nets {
+        if {[llength $terms]} { dict lappend zones_of $net $zone }
+    }
+}
+proc trunk_free {x z1 z2} {
+    global trunks
+    foreach trunk $trunks {
+        lassign $trunk - - tx t1 t2
+        if {$t1 <= $z2 && $z1 <= $t2 && abs($tx - $x) < 0.9} { return 0 }
     }
     return 1
 }
-set trunks {}
-set taken {}
-set trunk_order [concat $spaced_nets $common_nets $nets]
-foreach net $trunk_order {
-    if {[dict exists $trunks $net]} continue
-    set indices [lsort -integer [dict get $net_channels $net]]
-    if {[llength $indices] < 2} continue
-    set clear [expr {[lsearch -exact $spaced_nets $net] >= 0 ? $sensitive_clearance : $trunk_pitch}]
-    set low [lindex $indices 0]
-    set high [lindex $indices end]
+dict for {net zones} $zones_of {
+    if {[lsearch -exact $fixed_nets $net] >= 0 || [llength $zones] < 2} continue
+    if {[lsearch -exact [lmap trunk $trunks { lindex $trunk 0 }] $net] >= 0} continue
+    set image [image_of $net]
+    set self [expr {[lsearch -exact $common_nets $net] >= 0}]
+    set z1 [tcl::mathfunc::min {*}$zones]
+    set z2 [tcl::mathfunc::max {*}$zones]
     set xs {}
-    foreach channel $channels {
-        if {[info exists netx($channel|$net)]} { lappend xs {*}$netx($channel|$net) }
-    }
+    foreach zone $zones { foreach term [dict get $zone_terms $zone $net] { lappend xs [lindex $term 0] } }
     set xs [lsort -real $xs]
-    set image [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
-    if {[lsearch -exact $common_nets $net] >= 0} { set image $net }
-    if {$image eq $net} {
-        # a net that is its own image: one trunk on the centre line, or two mirrored
-        set wanted 0.0
-        set candidates [list 0.0]
-        foreach x $xs { if {$x > 0} { lappend candidates $x } }
-    } elseif {$image ne ""} {
-        # sensitive pairs keep their trunks near the centre line
-        set wanted [lindex [lsort -real -command [list apply {{a b} {
-            expr {abs($a) < abs($b) ? -1 : (abs($a) > abs($b) ? 1 : 0)}
-        }}] $xs] 0]
-        set candidates $xs
-    } else {
-        set wanted [lindex $xs [expr {[llength $xs] / 2}]]
-        set candidates $xs
+    set wanted [expr {$self ? 0.0 : [lindex $xs [expr {[llength $xs] / 2}]]}]
+    set paired [expr {$self || ($image ne "" && [dict exists $zones_of $image])}]
+    if {$paired && !$self} {
+        lassign [list [tcl::mathfunc::min $z1 {*}[dict get $zones_of $image]] \
+            [tcl::mathfunc::max $z2 {*}[dict get $zones_of $image]]] z1 z2
     }
-    set candidates [lsort -real -command [list apply {{w a b} {
-        expr {abs($a - $w) < abs($b - $w) ? -1 : (abs($a - $w) > abs($b - $w) ? 1 : 0)}
-    }} $wanted] $candidates]
-    for {set step 1} {$step < 600} {incr step} {
-        lappend candidates [expr {$wanted + $step * 0.05}] [expr {$wanted - $step * 0.05}]
-    }
-    foreach x $candidates {
-        if {$image eq ""} {
-            set chosen [list $x]
-        } elseif {abs($x) < 0.001} {
-            if {$image ne $net} continue
-            set chosen [list 0.0]
-        } elseif {abs($x) < $clear / 2.0 + 0.4} {
-            continue
-        } else {
-            set chosen [list $x [expr {-$x}]]
+    set chosen ""
+    for {set step 0} {$step < 400} {incr step} {
+        foreach x [list [expr {$wanted + $step * 0.05}] [expr {$wanted - $step * 0.05}]] {
+            if {![trunk_free $x $z1 $z2]} continue
+            if {$self && abs($x) < 0.001} { set chosen $x; break }
+            if {$paired && (abs($x) < 0.3 || ![trunk_free [expr {-$x}] $z1 $z2])} continue
+            set chosen $x
+            break
         }
-        set free 1
-        foreach c $chosen { if {![trunk_free $c $low $high $clear]} { set free 0 } }
-        if {$free} break
+        if {$chosen ne ""} break
     }
-    foreach c $chosen { lappend taken $c $low $high $clear }
-    if {$image eq "" || $image eq $net} {
-        dict set trunks $net $chosen
-    } else {
-        dict set trunks $net [list [lindex $chosen 0]]
-        dict set trunks $image [list [lindex $chosen 1]]
+    if {$chosen eq ""} { error "no room for a trunk of $net" }
+    lappend trunks [list $net metal4 $chosen $z1 $z2]
+    if {$paired && abs($chosen) > 0.001} {
+        lappend trunks [list [expr {$self ? $net : $image}] metal4 [expr {-$chosen}] $z1 $z2]
     }
 }
 
-# Pack the horizontal metal3 tracks of each channel. A net and its mirror
-# image share a track where their spans do not meet. Mirror pairs that cross
-# the centre line nest beside the row between two guard tracks (G B A A' B' G),
-# so that each net of a pair has the image of the other's neighbours.
+# Trunks of different nets on one layer must keep apart where they overlap
+foreach a $trunks {
+    foreach b $trunks {
+        lassign $a anet alayer ax az1 az2
+        lassign $b bnet blayer bx bz1 bz2
+        if {$anet ne $bnet && $alayer eq $blayer && $az1 <= $bz2 && $bz1 <= $az2 && abs($ax - $bx) < 0.45} {
+            error "trunks of $anet and $bnet on $alayer meet at x [format %.3f $ax]"
+        }
+    }
+}
+
+# Pack the metal3 tracks of one group of a zone. A net and its mirror image
+# share a track where their spans do not meet, and otherwise take neighbouring
+# tracks.
 proc fits {occupied index x1 x2} {
     if {![dict exists $occupied $index]} { return 1 }
     foreach {a b} [dict get $occupied $index] {
@@ -664,366 +888,547 @@ proc fits {occupied index x1 x2} {
     }
     return 1
 }
-proc same {a b} { expr {abs($a - $b) < 0.004} }
-set tracks {}
-foreach channel $channels {
-    set spans {}
-    foreach key [lsort [array names netx $channel|*]] {
-        set net [lindex [split $key |] 1]
-        set xs $netx($key)
-        if {[dict exists $trunks $net]} { lappend xs {*}[dict get $trunks $net] }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-        if {$x2 - $x1 < 0.8} {
-            set mid [expr {($x1 + $x2) / 2.0}]
-            set x1 [expr {$mid - 0.4}]
-            set x2 [expr {$mid + 0.4}]
-        }
-        dict set spans $net [list $x1 $x2]
-    }
-
-    # Common nets and the named pairs get spans symmetric about the centre
-    # line: a pair that overlaps here takes one span for both nets.
-    foreach net [dict keys $spans] {
-        if {[lsearch -exact $common_nets $net] >= 0} {
-            lassign [dict get $spans $net] x1 x2
-            set m [expr {max(abs($x1), abs($x2))}]
-            dict set spans $net [list [expr {-$m}] $m]
-        }
-    }
-    # a trim drain and its balance node take mirrored spans, which the
-    # shorter copies of the fine units would otherwise miss by a few tenths
-    foreach {net image} $trim_nets {
-        if {![dict exists $spans $net] || ![dict exists $spans $image]} continue
-        lassign [dict get $spans $net] x1 x2
-        lassign [dict get $spans $image] y1 y2
-        set low [expr {min($x1, -$y2)}]
-        set high [expr {max($x2, -$y1)}]
-        dict set spans $net [list $low $high]
-        dict set spans $image [list [expr {-$high}] [expr {-$low}]]
-    }
-    set drawn_spans $spans
-    foreach {net image} $crossing_order {
-        if {![dict exists $spans $net] || ![dict exists $spans $image]} continue
-        lassign [dict get $spans $net] x1 x2
-        lassign [dict get $spans $image] y1 y2
-        if {$x2 + 0.3 < $y1 || $y2 + 0.3 < $x1} continue
-        set m [expr {max(abs($x1), abs($x2), abs($y1), abs($y2))}]
-        dict set spans $net [list [expr {-$m}] $m]
-        dict set spans $image [list [expr {-$m}] $m]
-    }
-
-    # mirror partners within this channel, named pairs first
-    set partner {}
-    set names [dict keys $spans]
-    foreach net [concat $crossing_order $names] {
-        if {![dict exists $spans $net] || [dict exists $partner $net]} continue
-        lassign [dict get $spans $net] x1 x2
-        set wanted [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
-        foreach other [concat $wanted $names] {
-            if {$other eq "" || ![dict exists $spans $other] || [dict exists $partner $other]} continue
-            lassign [dict get $spans $other] y1 y2
-            if {[same $y1 [expr {-$x2}]] && [same $y2 [expr {-$x1}]]} {
-                dict set partner $net $other
-                dict set partner $other $net
-                break
-            }
-        }
-    }
-
-    # lengthen the tracks that the table names away from the centre line
-    foreach {net length} [expr {[dict exists $track_padding $channel] ? [dict get $track_padding $channel] : {}}] {
-        if {![dict exists $spans $net]} continue
-        lassign [dict get $spans $net] x1 x2
-        if {$x1 + $x2 < 0} { set x1 [expr {$x1 - $length}] } else { set x2 [expr {$x2 + $length}] }
-        dict set spans $net [list $x1 $x2]
-    }
-
-    # mirror pairs whose spans meet nest beside the row, the most sensitive innermost
-    set pairs {}
-    foreach net $crossing_order {
-        if {![dict exists $partner $net]} continue
-        set image [dict get $partner $net]
-        if {$image eq $net || [lsearch -exact $pairs $net] >= 0 || [lsearch -exact $pairs $image] >= 0} continue
-        lassign [dict get $spans $net] x1 x2
-        lassign [dict get $spans $image] y1 y2
-        if {$x2 + 0.3 < $y1 || $y2 + 0.3 < $x1} continue
-        # the net that reaches further out goes nearer the row, which in the
-        # two rows of the input pair alternates between intp and intn
-        lassign [dict get $drawn_spans $net] x1 x2
-        lassign [dict get $drawn_spans $image] y1 y2
-        if {$y2 - $y1 > $x2 - $x1 + 0.01} {
-            lassign [list $image $net] net image
-        } elseif {abs(($y2 - $y1) - ($x2 - $x1)) <= 0.01 && [lsearch -exact $swapped_channels $channel] >= 0} {
-            # pairs of equal reach alternate between rows instead
-            lassign [list $image $net] net image
-        }
-        lappend pairs $net $image
-        if {[lsearch -exact $trim_nets $net] >= 0} {
-            dict set nest_image $channel $net $image
-            dict set nest_image $channel $image $net
-        }
-    }
-    set nest {}
-    set outer_sensitive 0
-    foreach {net image} $pairs {
-        set blank [expr {[lsearch -exact $sensitive_nets $net] >= 0}]
-        if {$nest eq ""} {
-            set nest [expr {$blank ? [list $net "" "" $image] : [list $net $image]}]
-        } elseif {$blank || $outer_sensitive} {
-            set nest [concat [list $net ""] $nest [list "" $image]]
-        } else {
-            set nest [concat [list $net] $nest [list $image]]
-        }
-        set outer_sensitive $blank
-    }
+proc pack {spans} {
     set occupied {}
     set assigned {}
-    set count 0
-
-    # Sensitive nets outside the nest, and then the clock nets, go nearest the
-    # row, so that their stubs do not run beside the stubs of the nest.
-    if {$nest ne ""} {
-        set near {}
-        foreach net $sensitive_nets {
-            if {[dict exists $spans $net] && [lsearch -exact $nest $net] < 0} { lappend near $net }
-        }
-        while {[llength $near]} {
-            set net [lindex $near 0]
-            set near [lrange $near 1 end]
-            set image [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
-            dict set assigned $net $count
-            set at [lsearch -exact $near $image]
-            if {$at >= 0} {
-                dict set assigned $image $count
-                set near [lreplace $near $at $at]
-            }
-            dict set occupied $count {-1e9 1e9}
-            incr count
-            dict set occupied $count {-1e9 1e9}
-            incr count
-        }
-        foreach net $clock_nets {
-            if {![dict exists $spans $net]} continue
-            dict set assigned $net $count
-            dict set occupied $count {-1e9 1e9}
-            incr count
-        }
-    }
-    if {$nest ne ""} {
-        # fence both sides with guard tracks of one net, so that the outer
-        # pair has the same neighbours on each side
-        set m 0
-        foreach net $nest {
-            if {$net ne ""} { foreach x [dict get $spans $net] { set m [expr {max($m, abs($x))}] } }
-        }
-        foreach x [dict get $trunks $guard_net] { set m [expr {max($m, abs($x) + 0.15)}] }
-        dict set spans guard [list [expr {-$m}] $m]
-        dict set spans guard/near [list [expr {-$m}] $m]
-        if {$outer_sensitive} { set nest [concat [list ""] $nest [list ""]] }
-        set nest [concat [list guard/near] $nest [list guard]]
-        foreach net $nest {
-            if {$net ne ""} { dict set assigned $net $count }
-            dict set occupied $count {-1e9 1e9}
-            incr count
-        }
-    }
-
-    # then the sensitive nets, then the rest from the left
-    set order [lsort -real -command [list apply {{spans a b} {
+    set names [lsort -command [list apply {{spans a b} {
         set d [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
         expr {$d < 0 ? -1 : ($d > 0 ? 1 : [string compare $a $b])}
     }} $spans] [dict keys $spans]]
-    set first [lmap net $order { expr {[lsearch -exact $spaced_nets $net] >= 0 ? $net : [continue]} }]
-    if {[lsearch -exact $swapped_channels $channel] >= 0} { set first [lreverse $first] }
-    set order [concat $first $order]
-    foreach net $order {
+    foreach net $names {
         if {[dict exists $assigned $net]} continue
         lassign [dict get $spans $net] x1 x2
-        set image [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
-        set together 0
-        if {$image ne "" && $image ne $net && ![dict exists $assigned $image]} {
-            lassign [dict get $spans $image] y1 y2
-            set together [expr {$x2 + 0.3 < $y1 || $y2 + 0.3 < $x1}]
-        }
-
-        # a sensitive net keeps the tracks on either side free along its span
-        set keep [expr {[lsearch -exact $spaced_nets $net] >= 0}]
-        for {set index 0} {1} {incr index} {
-            set ok 1
-            foreach i [expr {$keep ? [list [expr {$index - 1}] $index [expr {$index + 1}]] : $index}] {
-                if {![fits $occupied $i $x1 $x2]} { set ok 0 }
-                if {$together && ![fits $occupied $i $y1 $y2]} { set ok 0 }
-            }
-            if {$ok} break
-        }
-        foreach i [expr {$keep ? [list [expr {$index - 1}] $index [expr {$index + 1}]] : $index}] {
+        set image [image_of $net]
+        if {$image eq "" || ![dict exists $spans $image]} {
+            for {set i 0} {![fits $occupied $i $x1 $x2]} {incr i} {}
+            dict set assigned $net $i
             dict lappend occupied $i $x1 $x2
-            if {$together} { dict lappend occupied $i $y1 $y2 }
-        }
-        dict set assigned $net $index
-        if {$together} { dict set assigned $image $index }
-        set count [expr {max($count, $index + 1 + $keep)}]
-    }
-
-    set list {}
-    dict for {net index} $assigned {
-        lappend list [list $net $index {*}[dict get $spans $net]]
-    }
-    dict set tracks $channel [list $count $list]
-}
-
-# Assign y, top down: gate channel, row, diffusion channel
-set y 0
-set track_y {}
-set row_y {}
-foreach row $row_names {
-    lassign [dict get $tracks gate_$row] count assigned
-    # gate channel: track 0 nearest the row
-    set base [expr {$y - ($count - 1) * $track_pitch}]
-    foreach t $assigned {
-        lassign $t net index x1 x2
-        dict set track_y gate_$row $net [list [expr {$base + $index * $track_pitch}] $x1 $x2]
-    }
-    set y [expr {$base - $channel_clearance}]
-    lassign [dict get $row_shapes $row] top items
-    set bottom [expr {$y - $top}]
-    dict set row_y $row $bottom
-    set y [expr {$bottom - $channel_clearance}]
-    lassign [dict get $tracks diff_$row] count assigned
-    foreach t $assigned {
-        lassign $t net index x1 x2
-        dict set track_y diff_$row $net [list [expr {$y - $index * $track_pitch}] $x1 $x2]
-    }
-    set y [expr {$y - ($count - 1) * $track_pitch - $channel_gap}]
-}
-
-puts "comparator: routing [llength [array names netx]] net segments in [llength $channels] channels"
-
-# Draw the tracks
-dict for {channel nets} $track_y {
-    dict for {net t} $nets {
-        lassign $t ty x1 x2
-        draw metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
-    }
-}
-
-# Draw a vertical metal2 stub with a via2 onto its track
-proc stub {channel net x y_from} {
-    global track_y nest_image
-    set ty [lindex [dict get $track_y $channel $net] 0]
-    set reach $ty
-    if {[dict exists $nest_image $channel $net]} {
-        set other [lindex [dict get $track_y $channel [dict get $nest_image $channel $net]] 0]
-        if {abs($other - $y_from) > abs($ty - $y_from)} { set reach $other }
-    }
-    if {$reach < $y_from} {
-        draw metal2 [expr {$x - 0.1}] [expr {$reach - 0.15}] [expr {$x + 0.1}] $y_from
-    } else {
-        draw metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$reach + 0.15}]
-    }
-    draw via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
-}
-
-# Place devices and taps, with their stubs and wells
-foreach {row type slots} $rows {
-    set bottom [dict get $row_y $row]
-    lassign [dict get $row_shapes $row] top items
-    set well_boxes {}
-    foreach item $items {
-        if {[lindex $item 0] eq "tap"} {
-            lassign $item - slot centre tap_type net
-            set diff [expr {$tap_type eq "n" ? "nsd" : "psd"}]
-            set contact [expr {$tap_type eq "n" ? "nsc" : "psc"}]
-            set y0 [expr {$bottom + 0.1}]
-            draw $diff [expr {$centre - 0.5}] $y0 [expr {$centre + 0.5}] [expr {$y0 + 0.42}]
-            draw $contact [expr {$centre - 0.4}] [expr {$y0 + 0.13}] [expr {$centre + 0.4}] [expr {$y0 + 0.29}]
-            draw metal1 [expr {$centre - 0.45}] [expr {$y0 + 0.06}] [expr {$centre + 0.45}] [expr {$y0 + 0.36}]
-            draw via1 [expr {$centre - 0.1}] [expr {$y0 + 0.11}] [expr {$centre + 0.1}] [expr {$y0 + 0.31}]
-            draw metal2 [expr {$centre - 0.1}] [expr {$y0 + 0.06}] [expr {$centre + 0.1}] [expr {$y0 + 0.36}]
-            stub diff_$row $net $centre [expr {$y0 + 0.2}]
-            if {$tap_type eq "n"} {
-                lappend well_boxes $net [expr {$centre - 0.75}] [expr {$y0 - 0.31}] [expr {$centre + 0.75}] [expr {$y0 + 0.73}]
-            }
             continue
         }
-        lassign $item - slot placements terminals
-        foreach placement $placements {
-            lassign $placement cell origin lift outline well
-            box values 0 0 0 0
-            getcell $cell child 0 0 parent [on_grid $origin] [on_grid [expr {$bottom + $lift}]]
-            if {$type eq "p"} {
-                lassign $well wx1 wy1 wx2 wy2
-                lappend well_boxes [slot_well $slot] [expr {$origin + $wx1}] [expr {$bottom + $lift + $wy1}] \
-                    [expr {$origin + $wx2}] [expr {$bottom + $lift + $wy2}]
+        lassign [dict get $spans $image] y1 y2
+        set apart [expr {$x2 + 0.3 < $y1 || $y2 + 0.3 < $x1}]
+        for {set i 0} {1} {incr i} {
+            set j [expr {$apart ? $i : $i + 1}]
+            if {[fits $occupied $i $x1 $x2] && [fits $occupied $j $y1 $y2]} break
+        }
+        dict set assigned $net $i
+        dict set assigned $image $j
+        dict lappend occupied $i $x1 $x2
+        dict lappend occupied $j $y1 $y2
+    }
+    return $assigned
+}
+
+# Order the items of a zone so that each net listed first in a pair of
+# $before lies above the other, keeping the given order where free
+proc order_items {items before} {
+    set done {}
+    set left $items
+    while {[llength $left]} {
+        set picked -1
+        foreach item $left index [lsearch -all $left *] {
+            set nets [concat {*}[lrange $item 1 end]]
+            set blocked 0
+            foreach rule $before {
+                lassign $rule first second
+                if {[lsearch -exact $nets $second] < 0 || [lsearch -exact $nets $first] >= 0} continue
+                foreach other $left {
+                    if {$other ne $item && [lsearch -exact [concat {*}[lrange $other 1 end]] $first] >= 0} { set blocked 1 }
+                }
+            }
+            if {!$blocked} { set picked $index; break }
+        }
+        if {$picked < 0} {
+            puts "comparator: no track order keeps the stubs of [lmap item $left { lrange $item 1 end }] apart"
+            set picked 0
+        }
+        lappend done [lindex $left $picked]
+        set left [lreplace $left $picked $picked]
+    }
+    return $done
+}
+
+# Tracks of each zone: the nets of the row above nearest that row, those of
+# the row below nearest it, and nets of both rows between them. The trim
+# drains and their balance nodes are nested in pairs between guard tracks of
+# vdd: the two nets of a pair lie on neighbouring tracks, and a second pair
+# runs under them in metal1, so that each net of a pair has the mirror image
+# of the other's neighbours.
+proc balanced {net} { expr {[image_of $net] ne ""} }
+set guard_x1 [expr {-$edge - 0.15}]
+set guard_x2 [expr {$edge + 0.15}]
+set guard_reach [list [expr {-$edge}] $edge]
+set zone_tracks {}
+for {set zone 0} {$zone < $zone_count} {incr zone} {
+    set above [expr {$zone > 0 ? [lindex $row_names [expr {$zone - 1}]] : ""}]
+    set spans {upper {} both {} lower {}}
+    set reach {}
+    set nets [expr {[dict exists $zone_terms $zone] ? [dict get $zone_terms $zone] : {}}]
+    foreach join $joins {
+        if {[lindex $join 1] == $zone && ![dict exists $nets [lindex $join 0]]} { dict set nets [lindex $join 0] {} }
+    }
+    dict for {net terms} $nets {
+        set xs [lmap term $terms { lindex $term 0 }]
+        set to {}
+        foreach join $joins {
+            lassign $join jnet jzone
+            if {$jnet eq $net && $jzone == $zone} { lappend to {*}[lrange $join 2 end] }
+        }
+        if {[llength $xs] && ![llength $to] && [lsearch -exact $common_nets $net] >= 0} {
+            # a net that is its own mirror image reaches every trunk of its own in the zone
+            foreach trunk $trunks {
+                lassign $trunk tnet layer tx z1 z2
+                if {$tnet eq $net && $zone >= $z1 && $zone <= $z2 && [lindex $trunk 1] eq "metal4"} { lappend to $tx }
             }
         }
+        if {[llength $xs] && ![llength $to]} {
+            # the nearest trunk of the net that serves this zone
+            set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+            set best ""
+            foreach trunk $trunks {
+                lassign $trunk tnet layer tx z1 z2
+                if {$tnet ne $net || $zone < $z1 || $zone > $z2} continue
+                if {$best eq "" || abs($tx - $mean) < abs($best - $mean)} { set best $tx }
+            }
+            if {$best ne ""} { lappend to $best }
+        }
+        if {![llength $xs] && ![llength $to]} continue
+        set all [concat $xs $to]
+        set x1 [expr {[tcl::mathfunc::min {*}$all] - 0.15}]
+        set x2 [expr {[tcl::mathfunc::max {*}$all] + 0.15}]
+        if {[lsearch -exact $common_nets $net] >= 0} {
+            set x2 [expr {max(-$x1, $x2)}]
+            set x1 [expr {-$x2}]
+        }
+        if {$x2 - $x1 < 0.8} {
+            set mid [expr {($x1 + $x2) / 2.0}]
+            lassign [list [expr {$mid - 0.4}] [expr {$mid + 0.4}]] x1 x2
+        }
+        set rows_here [lsort -unique [lmap term $terms { lindex $term 2 }]]
+        set group both
+        if {[llength $rows_here] == 1} {
+            set group [expr {$rows_here eq $above ? "upper" : "lower"}]
+        }
+        dict set spans $group $net [list $x1 $x2]
+        dict set reach $net $to
+    }
 
-        # stubs from the diffusion terminals down and the gates up
-        foreach terminal $terminals {
-            lassign $terminal kind x y net pad
-            stub ${kind}_$row $net $x [expr {$bottom + $y}]
-            if {$pad eq ""} continue
-            # lengthen a small drain or source pad to the metal1 minimum area
-            lassign $pad origin lift box
-            lassign $box px1 py1 px2 py2
-            if {($px2 - $px1) * ($py2 - $py1) < 0.095} {
-                draw metal1 [expr {$origin + $px1}] [expr {$bottom + $lift + $py1 - 0.12}] \
-                    [expr {$origin + $px2}] [expr {$bottom + $lift + $py2}]
+    # A net whose stub comes down at some x must lie above a net whose stub
+    # comes up at the same x
+    set before {}
+    dict for {net terms} $nets {
+        foreach term $terms {
+            if {[lindex $term 2] ne $above} continue
+            dict for {other others} $nets {
+                if {$other eq $net} continue
+                foreach o $others {
+                    if {[lindex $o 2] ne $above && abs([lindex $o 0] - [lindex $term 0]) < 0.46} {
+                        lappend before [list $net $other]
+                    }
+                }
             }
         }
     }
 
-    # one well rectangle for each run of slots on the same bulk net
+    # number the tracks from the row above down
+    set tracks {}
+    set count 0
+    set guarded 0
+    foreach group {upper both lower} {
+        set group_spans [dict get $spans $group]
+        set rest {}
+        set pairs {}
+        foreach net [lsort [dict keys $group_spans]] {
+            set image [image_of $net]
+            set apart 1
+            if {[dict exists $group_spans $image]} {
+                lassign [dict get $group_spans $net] x1 x2
+                lassign [dict get $group_spans $image] y1 y2
+                set apart [expr {$x2 + 0.3 < $y1 || $y2 + 0.3 < $x1}]
+            }
+            if {[balanced $net] && [dict exists $group_spans $image] && !$apart} {
+                if {[lsearch -exact [concat {*}$pairs] $net] < 0} { lappend pairs [list $net $image] }
+            } else {
+                dict set rest $net [dict get $group_spans $net]
+            }
+        }
+
+        # pairs with a trunk take metal3, and a pair without one may run under
+        # a pair in metal1
+        set free {}
+        set bound {}
+        foreach pair $pairs {
+            set reached 0
+            foreach net $pair { if {[llength [dict get $reach $net]]} { set reached 1 } }
+            if {$reached} { lappend bound $pair } else { lappend free $pair }
+        }
+        set items {}
+        foreach pair $bound {
+            lappend items [list block $pair [lindex $free 0]]
+            set free [lrange $free 1 end]
+        }
+        while {[llength $free]} {
+            lappend items [list block [lindex $free 0] [lindex $free 1]]
+            set free [lrange $free 2 end]
+        }
+
+        # the other nets of a row share tracks; those of both rows take one each,
+        # in an order that keeps their stubs apart
+        if {$group eq "both"} {
+            # a net and its mirror image share a track where their spans do not meet
+            set taken {}
+            dict for {net span} $rest {
+                if {[lsearch -exact $taken $net] >= 0} continue
+                set image [image_of $net]
+                if {$image ne "" && [dict exists $rest $image]} {
+                    lappend items [list single $net $image]
+                    lappend taken $net $image
+                } else {
+                    lappend items [list single $net]
+                }
+            }
+            set items [order_items $items $before]
+            set packed {}
+        } else {
+            set packed [pack $rest]
+        }
+        set used [expr {[llength $packed] ? [tcl::mathfunc::max {*}[dict values $packed]] + 1 : 0}]
+        set others {}
+        dict for {net index} $packed {
+            if {$group eq "lower"} { set index [expr {$used - 1 - $index}] }
+            lassign [dict get $rest $net] x1 x2
+            lappend others [list $net $index $x1 $x2 [dict get $reach $net] metal3 $net]
+        }
+
+        # the rest of the upper row's nets lie nearest that row, and of the lower row's nearest it
+        if {$group eq "upper" && $used} {
+            foreach track $others { lset track 1 [expr {$count + [lindex $track 1]}]; lappend tracks $track }
+            incr count $used
+            set guarded 0
+        }
+        foreach item $items {
+            # a pair with trunks keeps a free track on either side instead of guards
+            set spacer [expr {[lindex $item 0] eq "block" && [llength [dict get $reach [lindex $item 1 0]]]}]
+            if {[lindex $item 0] eq "single"} {
+                foreach net [lrange $item 1 end] {
+                    lassign [dict get $rest $net] x1 x2
+                    lappend tracks [list $net $count $x1 $x2 [dict get $reach $net] metal3 $net]
+                }
+                incr count
+                set guarded 0
+                continue
+            }
+            # a pair with trunks keeps free tracks around and between its nets,
+            # inside guards, because its nets are the latch nodes
+            if {$spacer} {
+                if {!$guarded} {
+                    lappend tracks [list guard$count $count $guard_x1 $guard_x2 $guard_reach metal3 vdd]
+                    incr count
+                }
+                foreach net [lindex $item 1] index [list [expr {$count + 1}] [expr {$count + 3}]] {
+                    lassign [dict get $group_spans $net] x1 x2
+                    lappend tracks [list $net $index $x1 $x2 [dict get $reach $net] metal3 $net]
+                }
+                incr count 5
+                lappend tracks [list guard$count $count $guard_x1 $guard_x2 $guard_reach metal3 vdd]
+                incr count
+                set guarded 1
+                continue
+            }
+            if {!$guarded} {
+                lappend tracks [list guard$count $count $guard_x1 $guard_x2 $guard_reach metal3 vdd]
+                incr count
+            }
+
+            # pairs with trunks nest, the outer pair around the inner ones, so
+            # that each net of a pair has the mirror image of the other's neighbours
+            if {[lindex $item 0] eq "nest"} {
+                set inner [lrange $item 1 end]
+                set depth [llength $inner]
+                foreach pair $inner index [lsearch -all $inner *] {
+                    lassign $pair net image
+                    foreach n [list $net $image] at [list [expr {$count + $index}] [expr {$count + 2 * $depth - 1 - $index}]] {
+                        lassign [dict get $group_spans $n] x1 x2
+                        lappend tracks [list $n $at $x1 $x2 [dict get $reach $n] metal3 $n]
+                    }
+                }
+                incr count [expr {2 * $depth}]
+                lappend tracks [list guard$count $count $guard_x1 $guard_x2 $guard_reach metal3 vdd]
+                incr count
+                set guarded 1
+                continue
+            }
+            foreach pair [lrange $item 1 2] layer {metal3 metal1} {
+                if {$pair eq ""} continue
+                foreach net $pair index [list $count [expr {$count + 1}]] {
+                    lassign [dict get $group_spans $net] x1 x2
+                    lappend tracks [list $net $index $x1 $x2 [dict get $reach $net] $layer $net]
+                }
+            }
+            incr count 2
+            lappend tracks [list guard$count $count $guard_x1 $guard_x2 $guard_reach metal3 vdd]
+            incr count
+            set guarded 1
+        }
+        if {$group eq "lower" && $used} {
+            foreach track $others { lset track 1 [expr {$count + [lindex $track 1]}]; lappend tracks $track }
+            incr count $used
+            set guarded 0
+        }
+    }
+    dict set zone_tracks $zone [list $count $tracks]
+}
+
+# Stack the zones and rows from the top down
+set y 0
+for {set zone 0} {$zone < $zone_count} {incr zone} {
+    lassign [dict get $zone_tracks $zone] count tracks
+    set first [expr {$y - $zone_clearance - 0.1}]
+    foreach track $tracks {
+        lassign $track name index - - - layer
+        dict set track_y $zone $name [expr {$first - $index * $track_pitch}]
+        dict set track_layer $zone $name $layer
+    }
+    set height [expr {$count ? 2 * $zone_clearance + 0.2 + ($count - 1) * $track_pitch : $zone_minimum}]
+    set y [expr {$y - $height}]
+    if {$zone < [llength $row_names]} {
+        set row [lindex $row_names $zone]
+        lassign $extent($row) top bottom
+        set row_y($row) [expr {$y - $top}]
+        set y [expr {$row_y($row) + $bottom}]
+    }
+}
+puts "comparator: [llength $trunks] trunks, [llength $stacks] via stacks"
+
+# Place the device cells and draw the taps, ties and pads
+foreach row $row_names {
+    foreach placement $row_cells($row) {
+        lassign $placement cell origin lift
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [on_grid $origin] [on_grid [expr {$row_y($row) + $lift}]]
+    }
+    foreach {layer x1 y1 x2 y2} $row_boxes($row) {
+        if {$layer eq "outline"} continue
+        draw $layer $x1 [expr {$row_y($row) + $y1}] $x2 [expr {$row_y($row) + $y2}]
+    }
+}
+
+# Wells: one rectangle for each run of one bulk net in a row, broken where a
+# slot outside the wells lies between, and joined to the run of the same net
+# in the next row where they face each other
+set well_runs {}
+foreach row $row_names {
+    set blockers {}
+    foreach item $placed($row) {
+        lassign $item slot x
+        if {[slot_well $slot] eq "" && [slot_kind $slot] ne "gap"} { lappend blockers $x }
+    }
     set runs {}
-    foreach {net x1 y1 x2 y2} $well_boxes {
+    foreach well [lsort -real -index 1 $row_wells($row)] {
+        lassign $well net x1 y1 x2 y2
+        set y1 [expr {$y1 + $row_y($row)}]
+        set y2 [expr {$y2 + $row_y($row)}]
+        set joined 0
         if {[llength $runs] && [lindex $runs end 0] eq $net} {
-            lassign [lindex $runs end] - a b c e
-            lset runs end [list $net [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($e,$y2)}]]
+            set joined 1
+            foreach bx $blockers {
+                if {$bx > [lindex $runs end 3] && $bx < $x1} { set joined 0 }
+            }
+        }
+        if {$joined} {
+            lassign [lindex $runs end] - a b c d
+            lset runs end [list $net [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
         } else {
             lappend runs [list $net $x1 $y1 $x2 $y2]
         }
     }
-    foreach run $runs {
-        lassign $run net x1 y1 x2 y2
-        draw nwell $x1 $y1 $x2 $y2
+    dict set well_runs $row $runs
+    foreach run $runs { draw nwell {*}[lrange $run 1 end] }
+}
+foreach upper [lrange $row_names 0 end-1] lower [lrange $row_names 1 end] {
+    foreach a [dict get $well_runs $upper] {
+        foreach b [dict get $well_runs $lower] {
+            lassign $a net ax1 ay1 ax2
+            lassign $b other bx1 - bx2 by2
+            set x1 [expr {max($ax1, $bx1)}]
+            set x2 [expr {min($ax2, $bx2)}]
+            if {$net eq $other && $x2 - $x1 > 0.62 && $ay1 - $by2 < 3.0} { draw nwell $x1 $by2 $x2 $ay1 }
+        }
     }
 }
 
-# Draw the trunks with a via3 at each of their tracks
-dict for {net xs} $trunks {
-    set ys {}
-    dict for {channel on_channel} $track_y {
-        dict for {track_net t} $on_channel {
-            if {$track_net eq $net || ($net eq $guard_net && [string match guard* $track_net])} {
-                lappend ys [lindex $t 0]
+# Stubs from the terminals to their tracks, each with a landing as wide as
+# the via's enclosure, so that stubs of the two rows can end at neighbouring
+# tracks. The two nets of a mirror pair on neighbouring tracks both run on to
+# the farther one, so that their stubs match.
+set stub_list {}
+dict for {zone nets} $zone_terms {
+    set above [expr {$zone > 0 ? [lindex $row_names [expr {$zone - 1}]] : ""}]
+    dict for {net terms} $nets {
+        if {![llength $terms]} continue
+        set ty [dict get $track_y $zone $net]
+        set image [image_of $net]
+        set other [expr {$image ne "" && [dict exists $track_y $zone $image] ? [dict get $track_y $zone $image] : $ty}]
+        if {abs($other - $ty) > 3.0} { set other $ty }
+        foreach term $terms {
+            lassign $term x y row
+            set y [expr {$row_y($row) + $y}]
+            if {$row eq $above} {
+                set end [expr {min($ty, $other) - 0.1}]
+                draw metal2 [expr {$x - 0.1}] $end [expr {$x + 0.1}] [expr {$y + 0.1}]
+            } else {
+                set end [expr {max($ty, $other) + 0.1}]
+                draw metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $end
+            }
+            draw metal2 [expr {$x - 0.15}] [expr {$ty - 0.1}] [expr {$x + 0.15}] [expr {$ty + 0.1}]
+            set via [expr {[dict get $track_layer $zone $net] eq "metal1" ? "via1" : "via2"}]
+            draw $via [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+            lappend stub_list [list $x [expr {min($y, $end)}] [expr {max($y, $end)}] $net]
+        }
+    }
+}
+
+# Pads that metal1 already joins and that are below the minimum metal2 area
+# are widened, a gate pad sideways and a stripe into a short stub
+foreach dead $dead_ends {
+    lassign $dead zone x y row kind area
+    if {$area >= 0.15} continue
+    set outward [expr {$zone == [row_index $row] ? 1 : -1}]
+    set edge [expr {$row_y($row) + $y}]
+    if {$kind eq "gate"} {
+        draw metal2 [expr {$x - 0.26}] [expr {$edge - $outward * 0.29}] [expr {$x + 0.26}] $edge
+        continue
+    }
+    draw metal2 [expr {$x - 0.15}] [expr {$edge - $outward * 0.29}] [expr {$x + 0.15}] [expr {$edge + $outward * 0.19}]
+    lappend stub_list [list $x [expr {min($edge, $edge + $outward * 0.19)}] [expr {max($edge, $edge + $outward * 0.19)}] dead]
+}
+
+# Report stubs of different nets that come too close
+foreach a $stub_list {
+    foreach b $stub_list {
+        lassign $a ax ay1 ay2 anet
+        lassign $b bx by1 by2 bnet
+        if {$anet ne $bnet && $ax <= $bx && $bx - $ax < 0.41 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21 && $a ne $b
+                && !($anet eq "dead" && $bnet eq "dead")} {
+            error "stubs of $anet and $bnet meet at x [format %.2f $ax], y [format %.2f $ay1]"
+        }
+    }
+}
+
+# Tracks
+dict for {zone record} $zone_tracks {
+    foreach track [lindex $record 1] {
+        lassign $track name index x1 x2 - layer
+        set ty [dict get $track_y $zone $name]
+        set half [expr {$layer eq "metal1" ? 0.11 : 0.1}]
+        draw $layer $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
+    }
+}
+
+# A via stack from metal3 up to a trunk: via3 alone onto metal4, or a metal4
+# pad and via4 onto metal5
+proc via_up {layer x y {pad {}}} {
+    global metal4_pads
+    draw via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$layer eq "metal5"} {
+        if {$pad eq ""} { set pad [list [expr {$y - 0.38}] [expr {$y + 0.38}]] }
+        draw metal4 [expr {$x - 0.1}] [lindex $pad 0] [expr {$x + 0.1}] [lindex $pad 1]
+        draw via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        dict lappend metal4_pads [format %.3f $x] $pad
+    }
+}
+
+# Via stacks from terminals straight up to their trunks, with the metal3 and
+# metal4 pads turned into the row. A pad below the metal2 minimum area is
+# lengthened out of the row, and where two such stacks of one net face each
+# other across a zone, their metal2 is joined.
+set trunk_points {}
+set stack_ends {}
+set metal4_pads {}
+foreach stack $stacks {
+    lassign $stack zone net x y row layer kind area
+    set inward [expr {$zone == [row_index $row] ? -1 : 1}]
+    set edge [expr {$row_y($row) + $y}]
+    set centre [expr {$edge + $inward * 0.14}]
+    if {$kind eq "bus"} {
+        set centre [expr {$edge + $inward * 0.15}]
+        draw metal1 [expr {$x - 0.15}] [expr {$centre - 0.15}] [expr {$x + 0.15}] [expr {$centre + 0.15}]
+        draw via1 [expr {$x - 0.1}] [expr {$centre - 0.1}] [expr {$x + 0.1}] [expr {$centre + 0.1}]
+    }
+    set outer [expr {$area < 0.15 ? $edge - $inward * 0.43 : $edge}]
+    draw metal2 [expr {$x - 0.1}] [expr {$centre + $inward * 0.15}] [expr {$x + 0.1}] $outer
+    draw via2 [expr {$x - 0.1}] [expr {$centre - 0.1}] [expr {$x + 0.1}] [expr {$centre + 0.1}]
+    set pad [list [expr {min($edge + $inward * 0.76, $edge - $inward * 0.01)}] [expr {max($edge + $inward * 0.76, $edge - $inward * 0.01)}]]
+    draw metal3 [expr {$x - 0.1}] [lindex $pad 0] [expr {$x + 0.1}] [lindex $pad 1]
+    via_up $layer $x $centre $pad
+    dict lappend trunk_points [list $net $x] $centre
+    dict lappend stack_ends [list $zone $net [format %.3f $x]] $outer
+}
+dict for {key ends} $stack_ends {
+    if {[llength $ends] < 2} continue
+    lassign $key zone net x
+    draw metal2 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ends] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ends]
+}
+
+# Trunks, with a via at each track that reaches them
+dict for {zone record} $zone_tracks {
+    foreach track [lindex $record 1] {
+        lassign $track name index x1 x2 to layer net
+        set ty [dict get $track_y $zone $name]
+        foreach tx $to {
+            foreach trunk $trunks {
+                lassign $trunk tnet layer x
+                if {$tnet eq $net && abs($x - $tx) < 0.001} {
+                    via_up $layer $x $ty
+                    dict lappend trunk_points [list $net $x] $ty
+                    break
+                }
             }
         }
     }
-    set ys [lsort -real $ys]
-    # a trunk that meets a single track keeps the metal4 minimum area
-    set low [expr {min([lindex $ys 0] - 0.15, ([lindex $ys 0] + [lindex $ys end]) / 2.0 - 0.375)}]
-    set high [expr {max([lindex $ys end] + 0.15, ([lindex $ys 0] + [lindex $ys end]) / 2.0 + 0.375)}]
-    foreach x $xs {
-        draw metal4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-        foreach ty $ys {
-            draw via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+}
+# Metal4 pads under a metal5 trunk that nearly meet are joined
+dict for {x pads} $metal4_pads {
+    set pads [lsort -real -index 0 $pads]
+    foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+        if {[lindex $b 0] > [lindex $a 1] && [lindex $b 0] - [lindex $a 1] < 0.3} {
+            draw metal4 [expr {$x - 0.1}] [lindex $a 1] [expr {$x + 0.1}] [lindex $b 0]
         }
     }
 }
 
-# Label the ports on their tracks
+foreach trunk $trunks {
+    lassign $trunk net layer x
+    if {![dict exists $trunk_points [list $net $x]]} {
+        puts "comparator: trunk of $net at [format %.2f $x] meets nothing"
+        continue
+    }
+    set ys [dict get $trunk_points [list $net $x]]
+    set low [expr {min([tcl::mathfunc::min {*}$ys] - 0.15, ([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0 - 0.38)}]
+    set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, ([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0 + 0.38)}]
+    draw $layer [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+}
+
+# Label the ports on a track of their net, or on the metal1 bar that joins
+# their gates
 set index 1
 foreach net $ports {
     set found ""
-    foreach channel $channels {
-        if {[dict exists $track_y $channel $net]} { set found [dict get $track_y $channel $net]; break }
+    dict for {zone record} $zone_tracks {
+        foreach track [lindex $record 1] {
+            lassign $track name - x1 x2 - layer
+            if {$name eq $net && $found eq ""} {
+                set found [list $layer [expr {($x1 + $x2) / 2.0}] [dict get $track_y $zone $net]]
+            }
+        }
+    }
+    foreach {bnet row x y} $bars {
+        if {$bnet eq $net && $found eq ""} { set found [list metal1 $x [expr {$row_y($row) + $y}]] }
     }
     if {$found eq ""} { error "port $net has no track" }
-    lassign $found ty x1 x2
-    set x [expr {($x1 + $x2) / 2.0}]
-    box values [on_grid [expr {$x - 0.1}]] [on_grid [expr {$ty - 0.1}]] [on_grid [expr {$x + 0.1}]] [on_grid [expr {$ty + 0.1}]]
-    label $net c metal3
+    lassign $found layer x y
+    box values [on_grid [expr {$x - 0.08}]] [on_grid [expr {$y - 0.08}]] [on_grid [expr {$x + 0.08}]] [on_grid [expr {$y + 0.08}]]
+    label $net c $layer
     port make $index
     incr index
 }
@@ -1038,7 +1443,7 @@ drc catchup
 set errors [drc list count total]
 puts "comparator: $errors Magic DRC errors"
 foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
+    puts "  $why: [llength $boxes], first at [lrange $boxes 0 5]"
 }
 if {$errors == 0} {
     gds write $out_dir/comparator.gds
