@@ -377,6 +377,12 @@ foreach {row slots} $rows {
     }
 }
 
+# Length of the metal2 bar that joins the two stripes of a fine gate capacitor,
+# outer edge to outer edge
+lassign $device(xlfp0a) type w l
+lassign [device_cell $type $w $l up] - - - left right
+set fine_bar [expr {[lindex $right 2] - [lindex $left 0]}]
+
 puts "comparator: placing [llength [array names cells]] device cells in [llength $row_names] rows"
 addpath $out_dir
 load comparator
@@ -454,12 +460,25 @@ proc moved {box dx dy} {
     list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
 }
 
+# Join terminal groups: find the group a terminal belongs to
+proc group_of {group} {
+    global merged
+    while {[info exists merged($group)]} { set group $merged($group) }
+    return $group
+}
+proc merge_groups {a b} {
+    global merged
+    set a [group_of $a]
+    set b [group_of $b]
+    if {$a ne $b} { set merged($b) $a }
+}
+
 # Place one device cell at its slot. Stripe nets are given left to right;
 # terminals face the gate side or the diffusion side of the row, and each
 # records the span of its metal2, for a via stack from a trunk above it, and
 # its group: terminals that metal1 already joins share one.
 proc place_cell {row type w l raised x left_net gate_net right_net bulk} {
-    global orient row_cells row_terms row_boxes row_wells row_stripes group_count
+    global orient row_cells row_terms row_boxes row_wells row_stripes group_count fine_bar
     set up [expr {$orient($row) eq "up"}]
     lassign [device_cell $type $w $l $orient($row) $raised] cell outline diff left right gate left1 right1 gate1 well
     set origin [expr {$x - [centre $diff]}]
@@ -491,6 +510,28 @@ proc place_cell {row type w l raised x left_net gate_net right_net bulk} {
             lappend row_boxes($row) metal1 $x1 [expr {min($y1, $gy1)}] $x2 [expr {max($y2, $gy2)}]
             lappend row_boxes($row) metal1 [expr {min($x1, $gx1)}] $gy1 [expr {max($x2, $gx2)}] $gy2
         }
+    }
+    # A device with both stripes on one net, a gate capacitor, has them joined
+    # in metal2 just beyond its diffusion, clear of its gate. The fine unit
+    # that such a capacitor balances carries a bar of the same length on its
+    # drain, so that the two nodes see the same metal.
+    lassign [moved $left $origin $lift] ax1 ay1 ax2 ay2
+    lassign [moved $right $origin $lift] bx1 by1 bx2 by2
+    if {$up} {
+        set bar_y2 [expr {min($ay1, $by1) + 0.05}]
+        set bar_y1 [expr {$bar_y2 - 0.3}]
+    } else {
+        set bar_y1 [expr {max($ay2, $by2) - 0.05}]
+        set bar_y2 [expr {$bar_y1 + 0.3}]
+    }
+    if {$left_net eq $right_net} {
+        lappend row_boxes($row) metal2 $ax1 $bar_y1 $bx2 $bar_y2
+        set terms [lrange $row_terms($row) end-1 end]
+        merge_groups [lindex $terms 0 7] [lindex $terms 1 7]
+    } elseif {$type eq "p" && [regexp {^fine[pn][0-9]$} $left_net]} {
+        lappend row_boxes($row) metal2 $ax1 $bar_y1 [expr {$ax1 + $fine_bar}] $bar_y2
+    } elseif {$type eq "p" && [regexp {^fine[pn][0-9]$} $right_net]} {
+        lappend row_boxes($row) metal2 [expr {$bx2 - $fine_bar}] $bar_y1 $bx2 $bar_y2
     }
     lassign [moved $gate $origin $lift] x1 y1 x2 y2
     lappend row_terms($row) [list $gate_side $gate_net [expr {($x1 + $x2) / 2.0}] $x1 $x2 \
@@ -563,19 +604,6 @@ foreach row $row_names {
         place_cell $row $type $w $l [expr {$x > 0}] [expr {$x - $offset}] $outer1 $g1 $shared $b
         place_cell $row $type $w $l [expr {$x < 0}] [expr {$x + $offset}] $shared $g2 $outer2 $b
     }
-}
-
-# Join terminal groups: find the group a terminal belongs to
-proc group_of {group} {
-    global merged
-    while {[info exists merged($group)]} { set group $merged($group) }
-    return $group
-}
-proc merge_groups {a b} {
-    global merged
-    set a [group_of $a]
-    set b [group_of $b]
-    if {$a ne $b} { set merged($b) $a }
 }
 
 set bars {}
@@ -785,7 +813,9 @@ set kept {}
 dict for {zone nets} $zone_terms {
     dict for {net terms} $nets {
         set rest {}
-        foreach term $terms {
+        foreach term [lsort -command {apply {{a b} {
+                set d [expr {abs([lindex $a 0]) - abs([lindex $b 0])}]
+                expr {$d < -0.001 ? -1 : ($d > 0.001 ? 1 : 0)}}}} $terms] {
             if {[dict exists $stacked [list $zone $term]]} continue
             lassign $term x y row x1 x2 kind group area
             set group [group_of $group]
@@ -955,6 +985,15 @@ proc order_items {items before} {
 # runs under them in metal1, so that each net of a pair has the mirror image
 # of the other's neighbours.
 proc balanced {net} { expr {[image_of $net] ne ""} }
+
+# Extra track length (um) on the lighter net of a trim pair, away from the
+# middle. A fine gate capacitor carries its node on both stripes and the
+# fine unit on one, and the nets of a pair differ in their stubs, so the
+# pairs differ by up to half a femtofarad without it. The lengths were set
+# from the extracted core, and must be set again whenever the trim rows change.
+set track_padding {
+    finep1 1.2 finep2 1.6 finen0 0.4 finen1 1.5 finen2 1.6 loadcp0 1.9
+}
 set guard_x1 [expr {-$edge - 0.15}]
 set guard_x2 [expr {$edge + 0.15}]
 set guard_reach [list [expr {-$edge}] $edge]
@@ -1003,6 +1042,10 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
         if {$x2 - $x1 < 0.8} {
             set mid [expr {($x1 + $x2) / 2.0}]
             lassign [list [expr {$mid - 0.4}] [expr {$mid + 0.4}]] x1 x2
+        }
+        if {[dict exists $track_padding $net]} {
+            set length [dict get $track_padding $net]
+            if {$x1 + $x2 < 0} { set x1 [expr {$x1 - $length}] } else { set x2 [expr {$x2 + $length}] }
         }
         set rows_here [lsort -unique [lmap term $terms { lindex $term 2 }]]
         set group both
