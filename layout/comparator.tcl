@@ -305,8 +305,10 @@ proc device_cell {type w l orient {raised 0}} {
     set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
     set top [expr {$orient eq "up"}]
     set contact [expr {$raised ? 0.8 : 0.40}]
+    # a long gate takes a short contact, which keeps its metal small
+    set short [expr {$l >= 1.8 ? {polycov 30 viagate 30 full_metal 0} : {}}]
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 m 1 guard 0 \
-        topc $top botc [expr {!$top}] gate_to_polycont $contact doports 0]
+        topc $top botc [expr {!$top}] gate_to_polycont $contact doports 0 {*}$short]
     load $cell
     save $out_dir/$cell.mag
     set shapes [read_mag $out_dir/$cell.mag]
@@ -985,6 +987,7 @@ proc order_items {items before} {
 # runs under them in metal1, so that each net of a pair has the mirror image
 # of the other's neighbours.
 proc balanced {net} { expr {[image_of $net] ne ""} }
+set spaced_nets {latchp latchn intp intn inp inn}
 
 # Extra track length (um) on the lighter net of a trim pair, away from the
 # middle. A fine gate capacitor carries its node on both stripes and the
@@ -1151,7 +1154,7 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
         }
         foreach item $items {
             # a pair with trunks keeps a free track on either side instead of guards
-            set spacer [expr {[lindex $item 0] eq "block" && [llength [dict get $reach [lindex $item 1 0]]]}]
+            set spacer [expr {[lindex $item 0] eq "block" && [lsearch -exact $spaced_nets [lindex $item 1 0]] >= 0}]
             if {[lindex $item 0] eq "single"} {
                 foreach net [lrange $item 1 end] {
                     lassign [dict get $rest $net] x1 x2
@@ -1161,8 +1164,8 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
                 set guarded 0
                 continue
             }
-            # a pair with trunks keeps free tracks around and between its nets,
-            # inside guards, because its nets are the latch nodes
+            # the latch, integration and input nodes keep free tracks around and
+            # between them, inside guards, to keep their load low
             if {$spacer} {
                 if {!$guarded} {
                     lappend tracks [list guard$count $count $guard_x1 $guard_x2 $guard_reach metal3 vdd]
