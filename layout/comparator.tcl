@@ -1110,6 +1110,10 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
         }
         set items {}
         foreach pair $bound {
+            if {[lsearch -exact $spaced_nets [lindex $pair 0]] >= 0} {
+                lappend items [list block $pair]
+                continue
+            }
             lappend items [list block $pair [lindex $free 0]]
             set free [lrange $free 1 end]
         }
