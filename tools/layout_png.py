@@ -19,6 +19,7 @@ layers = [
     (10, 0, 0xc000c0, "Metal2"),
     (30, 0, 0xff8000, "Metal3"),
     (50, 0, 0x008080, "Metal4"),
+    (67, 0, 0x806000, "Metal5"),
 ]
 
 print(f"layout_png: reading {gds}")
