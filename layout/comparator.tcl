@@ -166,9 +166,6 @@ proc partner {slot} {
     global latch_partners
     if {[regexp {^(space|gap)} $slot]} { return $slot }
     if {[regexp {^(.*)@$} $slot -> base]} { return [partner $base]@ }
-    if {[string first + $slot] >= 0} {
-        return [join [lmap part [lreverse [split $slot +]] { partner $part }] +]
-    }
     set index [lsearch -exact $latch_partners $slot]
     if {$index >= 0} { return [lindex $latch_partners [expr {$index ^ 1}]] }
     foreach {pattern image} {
@@ -237,13 +234,11 @@ add_row out_p {ntap xclkp/1 xoutnp1 xoutnp2@} {ntap}
 # Count the parts of each split device
 foreach {row slots} $rows {
     foreach slot $slots {
-        foreach member [split $slot +] {
-            if {[regexp {^(x[a-z0-9]+)/[0-9]+@?$} $member -> base]} { incr parts($base) }
-        }
+        if {[regexp {^(x[a-z0-9]+)/[0-9]+@?$} $slot -> base]} { incr parts($base) }
     }
 }
 
-# Type, size and nets of a slot member
+# Type, size and nets of a device slot
 proc part_size {slot} {
     global device parts
     set slot [string trimright $slot @]
@@ -297,14 +292,15 @@ proc bounds {shapes layers {test {}}} {
 # Draw a device with the kit generator and read back its outline, its
 # diffusion, the metal2 of its two stripes and its gate, and its well. The
 # gate contact is on top for a row that faces up and below for one that faces
-# down. A raised contact lets the two gates of a joined pair stagger.
-proc device_cell {type w l orient {raised 0}} {
+# down. It sits further from the gate than the kit's default, whose metal
+# comes within 0.18 um of a narrow device's stripe metal.
+proc device_cell {type w l orient} {
     global cells out_dir
-    set key $type/$w/$l/$orient/$raised
+    set key $type/$w/$l/$orient
     if {[info exists cells($key)]} { return $cells($key) }
     set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
     set top [expr {$orient eq "up"}]
-    set contact [expr {$raised ? 0.8 : 0.40}]
+    set contact 0.40
     # a long gate takes a short contact, which keeps its metal small
     set short [expr {$l >= 1.8 ? {polycov 30 viagate 30 full_metal 0} : {}}]
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 m 1 guard 0 \
@@ -326,36 +322,31 @@ proc device_cell {type w l orient {raised 0}} {
     return $cells($key)
 }
 
-# Slot kinds: a tap, a gap as wide as a switch that the row does without
-# (kept out of wells like the switch), or a device or joined pair of one type
+# Slot kinds: a tap, a space as wide as a switch that the row does without
+# (kept out of wells like the switch), a gap inside a well, or a device
 proc slot_kind {slot} {
     if {[regexp {^([np])tap} $slot -> type]} { return ${type}tap }
     if {[string match space* $slot]} { return space }
     if {[string match gap* $slot]} { return gap }
-    return [lindex [part_size [lindex [split $slot +] 0]] 0]
+    return [lindex [part_size $slot] 0]
 }
 
 # Bulk net of the well under a slot, empty outside a well
 proc slot_well {slot} {
     if {[regexp {^ntap(:(\w+))?$} $slot -> - net]} { return [expr {$net eq "" ? "vdd" : $net}] }
     if {[slot_kind $slot] ne "p"} { return "" }
-    return [lindex [part_size [lindex [split $slot +] 0]] 6]
+    return [lindex [part_size $slot] 6]
 }
 
 proc centre {box} { expr {([lindex $box 0] + [lindex $box 2]) / 2.0} }
 
-# A joined pair is one device wide plus the pitch of the second device
 proc slot_width {slot orient} {
     if {[string match ?tap* $slot]} { return 1.0 }
     if {[regexp {^(space|gap):(.*)$} $slot -> - width]} { return $width }
     if {[regexp {^space=(.*)$} $slot -> image]} { return [slot_width $image $orient] }
-    set slot [string trimright $slot @]
-    set members [split $slot +]
-    lassign [part_size [lindex $members 0]] type w l
-    lassign [device_cell $type $w $l $orient] - outline - - right
-    set width [expr {[lindex $outline 2] - [lindex $outline 0]}]
-    if {[llength $members] == 2} { set width [expr {$width + 2 * [centre $right]}] }
-    return $width
+    lassign [part_size $slot] type w l
+    lassign [device_cell $type $w $l $orient] - outline
+    return [expr {[lindex $outline 2] - [lindex $outline 0]}]
 }
 
 # Draw every device cell before the top cell is opened: drawing one makes it
@@ -371,11 +362,6 @@ foreach {row slots} $rows {
     foreach slot $slots {
         slot_width $slot $orient($row)
         slot_width [partner $slot] $orient($row)
-        set members [split $slot +]
-        if {[llength $members] == 2 && ![string match space* $slot]} {
-            lassign [part_size [lindex $members 0]] type w l
-            device_cell $type $w $l $orient($row) 1
-        }
     }
 }
 
@@ -479,10 +465,10 @@ proc merge_groups {a b} {
 # terminals face the gate side or the diffusion side of the row, and each
 # records the span of its metal2, for a via stack from a trunk above it, and
 # its group: terminals that metal1 already joins share one.
-proc place_cell {row type w l raised x left_net gate_net right_net bulk} {
+proc place_cell {row type w l x left_net gate_net right_net bulk} {
     global orient row_cells row_terms row_boxes row_wells row_stripes group_count fine_bar
     set up [expr {$orient($row) eq "up"}]
-    lassign [device_cell $type $w $l $orient($row) $raised] cell outline diff left right gate left1 right1 gate1 well
+    lassign [device_cell $type $w $l $orient($row)] cell outline diff left right gate left1 right1 gate1 well
     set origin [expr {$x - [centre $diff]}]
     set lift [expr {$up ? -[lindex $diff 3] : -[lindex $diff 1]}]
     lappend row_cells($row) [list $cell $origin $lift]
@@ -581,30 +567,13 @@ foreach row $row_names {
             place_tap $row $x $type $net
             continue
         }
-        set members [split $slot +]
-        if {[llength $members] == 1} {
-            lassign [part_size $slot] type w l d g s b
-            set inwards [expr {[lsearch -exact $drain_out $row] < 0 && ![string match *@ $slot]}]
-            if {($x < 0) == $inwards} {
-                place_cell $row $type $w $l 0 $x $s $g $d $b
-            } else {
-                place_cell $row $type $w $l 0 $x $d $g $s $b
-            }
-            continue
+        lassign [part_size $slot] type w l d g s b
+        set inwards [expr {[lsearch -exact $drain_out $row] < 0 && ![string match *@ $slot]}]
+        if {($x < 0) == $inwards} {
+            place_cell $row $type $w $l $x $s $g $d $b
+        } else {
+            place_cell $row $type $w $l $x $d $g $s $b
         }
-
-        # a joined pair shares its middle stripe, and staggers its gate
-        # contacts by raising the inner one
-        lassign $members first second
-        lassign [part_size $first] type w l d1 g1 s1 b
-        lassign [part_size $second] - - - d2 g2 s2
-        set shared [expr {$d1 eq $d2 || $d1 eq $s2 ? $d1 : $s1}]
-        set outer1 [expr {$d1 eq $shared ? $s1 : $d1}]
-        set outer2 [expr {$d2 eq $shared ? $s2 : $d2}]
-        lassign [device_cell $type $w $l $orient($row)] - - - - right
-        set offset [centre $right]
-        place_cell $row $type $w $l [expr {$x > 0}] [expr {$x - $offset}] $outer1 $g1 $shared $b
-        place_cell $row $type $w $l [expr {$x < 0}] [expr {$x + $offset}] $shared $g2 $outer2 $b
     }
 }
 
@@ -1190,24 +1159,6 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
                 incr count
             }
 
-            # pairs with trunks nest, the outer pair around the inner ones, so
-            # that each net of a pair has the mirror image of the other's neighbours
-            if {[lindex $item 0] eq "nest"} {
-                set inner [lrange $item 1 end]
-                set depth [llength $inner]
-                foreach pair $inner index [lsearch -all $inner *] {
-                    lassign $pair net image
-                    foreach n [list $net $image] at [list [expr {$count + $index}] [expr {$count + 2 * $depth - 1 - $index}]] {
-                        lassign [dict get $group_spans $n] x1 x2
-                        lappend tracks [list $n $at $x1 $x2 [dict get $reach $n] metal3 $n]
-                    }
-                }
-                incr count [expr {2 * $depth}]
-                lappend tracks [list guard$count $count $guard_x1 $guard_x2 $guard_reach metal3 vdd]
-                incr count
-                set guarded 1
-                continue
-            }
             foreach pair [lrange $item 1 2] layer {metal3 metal1} {
                 if {$pair eq ""} continue
                 foreach net $pair index [list $count [expr {$count + 1}]] {
