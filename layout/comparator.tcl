@@ -616,7 +616,10 @@ foreach row $row_names {
 }
 
 # The tail runs in each row as a metal1 bus on the diffusion side, beyond the
-# stripes, with a via stack in the middle of the row up to its trunk
+# stripes, with a via stack in the middle of the row up to its trunk. The bus
+# keeps more than the minimum space from the stripe ends, because it passes
+# the end of every trim drain.
+set bus_gap 0.4
 foreach row $row_names {
     set tails [lsearch -all -inline -index 0 $row_stripes($row) tail]
     if {![llength $tails]} continue
@@ -630,7 +633,7 @@ foreach row $row_names {
         if {$layer ne "metal1"} continue
         set level [expr {$up ? min($level, $y1) : max($level, $y2)}]
     }
-    set near [expr {$up ? $level - 0.18 : $level + 0.18}]
+    set near [expr {$up ? $level - $bus_gap : $level + $bus_gap}]
     set far [expr {$up ? $near - 0.2 : $near + 0.2}]
     set xs [concat 0.0 [lmap stripe $tails { centre [lrange $stripe 1 end] }]]
     lappend row_boxes($row) metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {min($near, $far)}] \
