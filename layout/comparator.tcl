@@ -153,9 +153,9 @@ foreach {name type w l d g s b} $devices {
     set device($name) [list $type $w $l $d $g $s $b]
 }
 
-# Mirror partners across the centre line: each balance copy faces the device
-# it balances, each half of the pair faces its other half, and the latch
-# devices of one side face those of the other
+# Pair each device with its mirror image
+# Each balance copy faces the device it balances, and each half of the input
+# pair faces its other half.
 set latch_partners {
     xcrossp xcrossn xholdp xholdn xreslp xresln xresip xresin xsensepp xsensenp
     xsensepn xsensenn xoutpp1 xoutnp1 xoutpp2 xoutnp2 xoutpn1 xoutnn1 xoutpn2 xoutnn2
@@ -179,8 +179,8 @@ proc partner {slot} {
     return $slot
 }
 
-# A row is given by its left half and its middle; the right half is the
-# mirror image. A shift moves both halves apart from the middle.
+# Build a row from its left half and middle
+# The right half is the mirror image, and a shift moves both halves apart.
 proc add_row {name left centre {shift 0}} {
     global rows row_left row_shift
     set right {}
@@ -190,22 +190,20 @@ proc add_row {name left centre {shift 0}} {
     set row_shift($name) $shift
 }
 
-# Floor plan, top to bottom. Each coarse row holds one step: the two halves
-# of the p and n trim devices, their balance copies at the mirror places, and
-# the four enable switches in the middle, so that every trim drain is a short
-# track across the row. The two switches of a side face their drains on the
-# integration node to each other. Rows alternate in orientation, so that each
-# pair of rows shares the zone of tracks between them. A gap in the middle of
-# a row leaves room for the via stack of the tail.
+# Lay out the coarse rows, one step a row
+# The halves of the p and n trim devices and their balance copies sit around
+# the four enable switches, so that each trim drain is a short track across
+# the row. The two switches of a side face their drains to each other. Rows
+# alternate in orientation, so that two rows share the tracks between them.
 set middle space:0.3
 set rows {}
 foreach k {6 5 4 3 2 1 0} {
     add_row coarse$k [list ptap ntap xlcp$k/2 xcn$k/1 xlcn$k/2 xcp$k/1 xbcn$k xscp$k@] $middle
 }
 
-# The fine units and their gate-capacitor copies, two a side in each row, with
-# the inp gates on the inner left and the outer right places in every row.
-# Rows that share the drains of one trim group face each other.
+# Lay out the fine rows
+# Units and gate-capacitor copies sit two a side, with the inp gates on the
+# inner left and the outer right places of every row.
 add_row fine_0 {ptap ntap xfn0a xfp0a xbfn0 xsfp0@} $middle
 add_row fine_p2a {ptap ntap xlfp2b xfp2a xsfp2/1 xsfp2/2@} $middle
 add_row fine_p2c {ptap ntap xlfp2d xfp2c space=xsfp2/1 space=xsfp2/2} $middle
@@ -214,20 +212,22 @@ add_row fine_n2c {ptap ntap xfn2c xlfn2d space=xbfn2/1 space=xbfn2/2} $middle
 add_row fine_p1 {ptap ntap xlfp1b xfp1a xbfn1 xsfp1@} $middle
 add_row fine_n1 {ptap ntap xfn1a xlfn1b space=xbfn1 space=xsfp1} $middle
 
-# Input pair, ABBA across two rows with dummies at the row ends, and the
-# latch. Both rows of the pair face their drains outwards, so that intp takes
-# in one row the places that intn takes in the other, and both face up, so
-# that the drains of the two rows lie in different zones.
+# Lay out the input pair, ABBA across two rows
+# Both rows face their drains outwards and face up, so that intp takes in one
+# row the places of intn in the other, and the two rows drain into
+# different zones.
 add_row pair_a {ntap dummy xinp/1 xinn/1} gap:0.3
 add_row pair_b {ntap xtail/1 dummy xinn/3 xinp/3} gap:0.3
 set turned {pair_b up}
+
+# Lay out the latch
 # The cross-coupled pair and the reset switches of the integration nodes sit
 # with their stripe on that node right under its trunk.
 add_row latch_p {ntap xsensepp xcrossp@} {ntap:tail} 0.16
 add_row latch_n {ptap xsensepn xreslp xholdp xresip} {ptap} 0.16
-# Each output gate sits on the side of the sense inverter that drives it, and
-# the gates that take the other output sit next to the middle. The two
-# devices of a gate face their shared drain or stack node to each other.
+
+# Lay out the output latch
+# Each gate sits on the side of the sense inverter that drives it.
 add_row out_n {ptap xclkn/1 xoutnn1@ xoutnn2@} {ptap}
 add_row out_p {ntap xclkp/1 xoutnp1 xoutnp2@} {ntap}
 
@@ -238,7 +238,7 @@ foreach {row slots} $rows {
     }
 }
 
-# Type, size and nets of a device slot
+# Look up the type, size and nets of a device slot
 proc part_size {slot} {
     global device parts
     set slot [string trimright $slot @]
@@ -274,6 +274,7 @@ proc read_mag {file} {
     return $shapes
 }
 
+# Bound the shapes of some layers
 proc bounds {shapes layers {test {}}} {
     set box {}
     foreach {layer x1 y1 x2 y2} $shapes {
@@ -289,11 +290,10 @@ proc bounds {shapes layers {test {}}} {
     return $box
 }
 
-# Draw a device with the kit generator and read back its outline, its
-# diffusion, the metal2 of its two stripes and its gate, and its well. The
-# gate contact is on top for a row that faces up and below for one that faces
-# down. It sits further from the gate than the kit's default, whose metal
-# comes within 0.18 um of a narrow device's stripe metal.
+# Draw a device with the kit generator
+# The gate contact sits on the gate side of the row, further from the gate
+# than the kit's default, whose metal comes within 0.18 um of a narrow
+# device's stripe metal.
 proc device_cell {type w l orient} {
     global cells out_dir
     set key $type/$w/$l/$orient
@@ -301,12 +301,14 @@ proc device_cell {type w l orient} {
     set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
     set top [expr {$orient eq "up"}]
     set contact 0.40
-    # a long gate takes a short contact, which keeps its metal small
+    # shorten the contact of a long gate
     set short [expr {$l >= 1.8 ? {polycov 30 viagate 30 full_metal 0} : {}}]
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 m 1 guard 0 \
         topc $top botc [expr {!$top}] gate_to_polycont $contact doports 0 {*}$short]
     load $cell
     save $out_dir/$cell.mag
+
+    # read back its outline, stripes, gate and well
     set shapes [read_mag $out_dir/$cell.mag]
     set outline [bounds $shapes {pdiff ndiff pdiffc ndiffc pmos nmos poly polycont metal1 via1 metal2}]
     set diff [bounds $shapes {pdiff ndiff pdiffc ndiffc pmos nmos}]
@@ -322,8 +324,9 @@ proc device_cell {type w l orient} {
     return $cells($key)
 }
 
-# Slot kinds: a tap, a space as wide as a switch that the row does without
-# (kept out of wells like the switch), a gap inside a well, or a device
+# Classify a slot
+# A space stands for a switch that the row does without, and a gap sits
+# inside a well.
 proc slot_kind {slot} {
     if {[regexp {^([np])tap} $slot -> type]} { return ${type}tap }
     if {[string match space* $slot]} { return space }
@@ -331,7 +334,7 @@ proc slot_kind {slot} {
     return [lindex [part_size $slot] 0]
 }
 
-# Bulk net of the well under a slot, empty outside a well
+# Find the bulk net under a slot
 proc slot_well {slot} {
     if {[regexp {^ntap(:(\w+))?$} $slot -> - net]} { return [expr {$net eq "" ? "vdd" : $net}] }
     if {[slot_kind $slot] ne "p"} { return "" }
@@ -340,6 +343,7 @@ proc slot_well {slot} {
 
 proc centre {box} { expr {([lindex $box 0] + [lindex $box 2]) / 2.0} }
 
+# Measure a slot
 proc slot_width {slot orient} {
     if {[string match ?tap* $slot]} { return 1.0 }
     if {[regexp {^(space|gap):(.*)$} $slot -> - width]} { return $width }
@@ -349,8 +353,9 @@ proc slot_width {slot orient} {
     return [expr {[lindex $outline 2] - [lindex $outline 0]}]
 }
 
-# Draw every device cell before the top cell is opened: drawing one makes it
-# the edit cell
+# Draw every device cell first
+# Drawing a cell makes it the edit cell, so none may be drawn once the top
+# cell is open.
 file delete -force $out_dir
 file mkdir $out_dir
 puts "comparator: drawing the device cells"
@@ -365,8 +370,7 @@ foreach {row slots} $rows {
     }
 }
 
-# Length of the metal2 bar that joins the two stripes of a fine gate capacitor,
-# outer edge to outer edge
+# Measure the bar of a fine gate capacitor
 lassign $device(xlfp0a) type w l
 lassign [device_cell $type $w $l up] - - - left right
 set fine_bar [expr {[lindex $right 2] - [lindex $left 0]}]
@@ -378,10 +382,7 @@ units microns
 snap internal
 box values 0 0 0 0
 
-# Place each row's slots from the middle outwards, so that rows with the same
-# middle line up, with a well gap wherever the bulk net changes and a wider one
-# between the types. The taps at the row ends then move out to one edge for
-# all rows, so that the supply trunks meet them.
+# Choose the gap between two slots
 proc gap_between {a b} {
     global device_gap well_gap
     if {[slot_kind $a] eq "gap" || [slot_kind $b] eq "gap"} { return $device_gap }
@@ -392,6 +393,9 @@ proc gap_between {a b} {
     return $device_gap
 }
 
+# Place the slots from the middle outwards
+# Rows with the same middle line up. The taps at the row ends then move out to
+# one edge for all rows, so that the supply trunks meet them.
 set edge 0
 foreach row $row_names {
     set slots [dict get $rows $row]
@@ -409,7 +413,7 @@ foreach row $row_names {
     set inner [expr {[llength $middle_slots] ? [lindex $middle_slots 0] : ""}]
     foreach slot [lreverse $row_left($row)] {
         if {$inner ne ""} { set x [expr {$x - [gap_between $slot $inner]}] }
-        # a slot is as wide as its mirror image, so that the halves stay mirrored
+        # keep each slot as wide as its mirror image
         set w [expr {max([slot_width $slot $orient($row)], [slot_width [partner $slot] $orient($row)])}]
         lappend left [list $slot [expr {$x - $w / 2.0}]]
         set x [expr {$x - $w}]
@@ -448,7 +452,7 @@ proc moved {box dx dy} {
     list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
 }
 
-# Join terminal groups: find the group a terminal belongs to
+# Track the groups of joined terminals
 proc group_of {group} {
     global merged
     while {[info exists merged($group)]} { set group $merged($group) }
@@ -461,10 +465,9 @@ proc merge_groups {a b} {
     if {$a ne $b} { set merged($b) $a }
 }
 
-# Place one device cell at its slot. Stripe nets are given left to right;
-# terminals face the gate side or the diffusion side of the row, and each
-# records the span of its metal2, for a via stack from a trunk above it, and
-# its group: terminals that metal1 already joins share one.
+# Place a device cell
+# Each terminal records the span of its metal2, for a via stack from a trunk
+# above it, and its group: terminals that metal1 already joins share one.
 proc place_cell {row type w l x left_net gate_net right_net bulk} {
     global orient row_cells row_terms row_boxes row_wells row_stripes group_count fine_bar
     set up [expr {$orient($row) eq "up"}]
@@ -493,15 +496,16 @@ proc place_cell {row type w l x left_net gate_net right_net bulk} {
         }
         lappend row_stripes($row) [list $net $x1 $y1 $x2 $y2]
 
-        # a gate on the same net as a stripe is tied to it in metal1
+        # tie the gate to a stripe of its net
         if {$net eq $gate_net} {
             lappend row_boxes($row) metal1 $x1 [expr {min($y1, $gy1)}] $x2 [expr {max($y2, $gy2)}]
             lappend row_boxes($row) metal1 [expr {min($x1, $gx1)}] $gy1 [expr {max($x2, $gx2)}] $gy2
         }
     }
-    # A device with both stripes on one net, a gate capacitor, has them joined
-    # in metal2 just beyond its diffusion, clear of its gate. The fine unit
-    # that such a capacitor balances carries a bar of the same length on its
+
+    # Join the stripes of a gate capacitor
+    # The metal2 bar runs just beyond the diffusion, clear of the gate. The fine
+    # unit that the capacitor balances carries a bar of the same length on its
     # drain, so that the two nodes see the same metal.
     lassign [moved $left $origin $lift] ax1 ay1 ax2 ay2
     lassign [moved $right $origin $lift] bx1 by1 bx2 by2
@@ -527,8 +531,7 @@ proc place_cell {row type w l x left_net gate_net right_net bulk} {
     if {$type eq "p"} { lappend row_wells($row) [list $bulk {*}[moved $well $origin $lift]] }
 }
 
-# Draw a tap's diffusion, contact and metal, and give it a terminal on the
-# diffusion side of the row
+# Draw a tap and its terminal
 proc place_tap {row x type net} {
     global orient row_terms row_boxes row_wells group_count
     set up [expr {$orient($row) eq "up"}]
@@ -548,9 +551,9 @@ proc place_tap {row x type net} {
     }
 }
 
-# Build each row: cells, terminals, extra shapes and wells. Single devices
-# face their drain to the middle, except those marked @ and those in rows
-# listed to face it outwards.
+# Build the rows
+# Devices face their drain to the middle, except those marked @ and those in
+# the rows listed here.
 set drain_out {pair_a pair_b}
 set group_count 0
 foreach row $row_names {
@@ -579,9 +582,9 @@ foreach row $row_names {
 
 set bars {}
 
-# Two neighbouring gates of one net in a row are joined by a metal1 bar at
-# their contacts, and a tap by a metal1 bridge to the stripe beside it when
-# they share a net
+# Join neighbouring pads of one net
+# Gates get a metal1 bar, facing stripes a metal2 bridge, and a tap a metal1
+# bridge to the stripe beside it.
 foreach row $row_names {
     set gates [lsort -real -index 2 [lsearch -all -inline -index 6 $row_terms($row) gate]]
     foreach a [lrange $gates 0 end-1] b [lrange $gates 1 end] {
@@ -615,10 +618,10 @@ foreach row $row_names {
     }
 }
 
-# The tail runs in each row as a metal1 bus on the diffusion side, beyond the
-# stripes, with a via stack in the middle of the row up to its trunk. The bus
-# keeps more than the minimum space from the stripe ends, because it passes
-# the end of every trim drain.
+# Run the tail as a metal1 bus in each row
+# The bus lies beyond the stripes on the diffusion side, with a via stack in
+# the middle up to its trunk. It keeps more than the minimum space from the
+# stripe ends, because it passes the end of every trim drain.
 set bus_gap 0.4
 foreach row $row_names {
     set tails [lsearch -all -inline -index 0 $row_stripes($row) tail]
@@ -649,7 +652,7 @@ foreach row $row_names {
     lappend row_terms($row) [list [expr {$up ? "bottom" : "top"}] tail 0.0 -0.1 0.1 $far bus $bus]
 }
 
-# Row extents from their shapes
+# Measure the row extents
 foreach row $row_names {
     set top -1e9
     set bottom 1e9
@@ -660,8 +663,8 @@ foreach row $row_names {
     set extent($row) [list $top $bottom]
 }
 
-# Gather terminals into zones: zone i lies above row i, and the last zone
-# below the last row
+# Gather terminals into zones
+# Zone i lies above row i, and the last zone below the last row.
 set zone_count [expr {[llength $row_names] + 1}]
 set zone_terms {}
 set index 0
@@ -677,6 +680,7 @@ foreach row $row_names {
     incr index
 }
 
+# Look up a slot's place and a row's index
 proc slot_x {row slot} {
     global placed
     foreach item $placed($row) {
@@ -689,11 +693,10 @@ proc row_index {row} {
     return [lsearch -exact $row_names $row]
 }
 
-# Nets that are their own mirror image get trunks and tracks symmetric
-# about the centre line
+# List the nets that are their own mirror image
 set common_nets {reset clk vss vdd tail}
 
-# Mirror images of nets, for trunk places and track order
+# List the mirror images of nets
 set mirror_pairs {inp inn intp intn latchp latchn latchpb latchnb outp outn stackp stackn}
 foreach k {0 1 2 3 4 5 6} { lappend mirror_pairs coarsep$k loadcp$k coarsen$k loadcn$k }
 foreach k {0 1 2} { lappend mirror_pairs finep$k loadfp$k finen$k loadfn$k }
@@ -704,11 +707,11 @@ proc image_of {net} {
     expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}
 }
 
-# Fixed trunks: net, layer, x, first and last row served. The input trunks
-# run on metal5, clear of the metal4 trunks, and sit right over the gates of
-# the trim devices so that each gate meets its trunk through a via stack. The
-# trunks over the coarse and the fine rows meet in the zone between them, and
-# those of the two halves in the zone above the pair.
+# Set the input trunks
+# Trunks are given by net, layer, x, and first and last zone. The input
+# trunks run on metal5, right over the trim gates, so that each gate meets
+# its trunk through a via stack. The coarse and fine trunks meet in the zone
+# between them, and those of the two halves in the zone above the pair.
 proc zone_range {first last} {
     list [row_index $first] [expr {[row_index $last] + 1}]
 }
@@ -718,7 +721,7 @@ foreach {net coarse_slot fine_x} [list \
         inp xcp6/1 [slot_x fine_p2a xfp2a] inp xcp6/2 [slot_x fine_p2a xfp2b] \
         inn xcn6/1 [expr {-[slot_x fine_p2a xfp2b]}] inn xcn6/2 [expr {-[slot_x fine_p2a xfp2a]}]] {
     set x_coarse [slot_x coarse6 $coarse_slot]
-    # a coarse trunk within reach of the fine gates runs straight on over them
+    # run a coarse trunk on over fine gates within reach
     if {abs($x_coarse - $fine_x) < 0.3} {
         lappend trunks [list $net metal5 $x_coarse {*}[zone_range coarse6 pair_b]]
         continue
@@ -727,6 +730,8 @@ foreach {net coarse_slot fine_x} [list \
     lappend trunks [list $net metal5 $fine_x {*}[zone_range fine_0 pair_b]]
     lappend joins [list $net [row_index fine_0] $x_coarse $fine_x]
 }
+
+# join the two halves
 set zone [row_index pair_a]
 foreach net {inp inn} {
     set xs {}
@@ -737,15 +742,15 @@ foreach net {inp inn} {
     lappend joins [list $net $zone {*}$xs]
 }
 
-# The integration nodes run down the enable switches of every trim row
+# Run the integration nodes down the switches
 set last_zone [llength $row_names]
 set x_int [tcl::mathfunc::max {*}[lmap term [lsearch -all -inline -index 1 $row_terms(coarse6) intp] { lindex $term 2 }]]
 lappend trunks [list intp metal4 $x_int 0 $last_zone]
 lappend trunks [list intn metal4 [expr {-$x_int}] 0 $last_zone]
 
-# Supply trunks over the taps at the row ends and over the balance copies of
-# the coarse rows, whose gates are tied to their sources, all joined above
-# the first row
+# Set the supply trunks
+# vdd runs over the end taps and over the balance copies of the coarse rows,
+# whose gates are tied to their sources, and joins above the first row.
 set vdd_xs [list [expr {-$edge}] $edge]
 lappend trunks [list vdd metal4 [expr {-$edge}] 0 $last_zone] [list vdd metal4 $edge 0 $last_zone]
 foreach slot {xlcn6/2 xlcp6/2 xlcn6/1 xlcp6/1} {
@@ -754,15 +759,18 @@ foreach slot {xlcn6/2 xlcp6/2 xlcn6/1 xlcp6/1} {
 }
 lappend joins [list vdd 0 {*}$vdd_xs]
 
-# The enable switches of the trim rows are far from the taps of the latch,
-# so the trim rows end in substrate taps as well, under their own trunks
+# Tie the trim rows to the substrate
+# Their switches are too far from the latch taps, so the rows end in substrate
+# taps under trunks of their own.
 lappend trunks [list vss metal4 [expr {-$outer_edge}] 0 $last_zone] [list vss metal4 $outer_edge 0 $last_zone]
+
+# Run the tail on the centre line
 lappend trunks [list tail metal5 0.0 0 $last_zone]
 
-# Terminals right under a trunk of their net meet it through a via stack.
-# Of the other terminals of a group that metal1 already joins, none is routed
-# once one of them meets a trunk, and only one otherwise; the rest end in a
-# short metal2 stub that gives their pad its minimum area.
+# Connect the terminals under trunks
+# A terminal right under a trunk of its net meets it through a via stack. Of
+# a group that metal1 already joins, no terminal is routed once one meets a
+# trunk, and only the one nearest the middle otherwise.
 set stacks {}
 set dead_ends {}
 set connected {}
@@ -804,7 +812,7 @@ dict for {zone nets} $zone_terms {
     }
 }
 
-# A net left with a single terminal in a single zone, and no trunk, needs no track
+# Drop the track of a lone terminal
 set fixed_nets [lsort -unique [lmap trunk $trunks { lindex $trunk 0 }]]
 set terminal_count {}
 dict for {zone nets} $zone_terms {
@@ -821,8 +829,9 @@ dict for {zone nets} $zone_terms {
     }
 }
 
-# Other nets that reach more than one zone get a metal4 trunk, a mirror pair
-# at mirrored places
+# Give the other nets a metal4 trunk
+# A net that reaches more than one zone gets one, and a mirror pair gets two
+# at mirrored places.
 set zones_of {}
 dict for {zone nets} $zone_terms {
     dict for {net terms} $nets {
@@ -871,7 +880,7 @@ dict for {net zones} $zones_of {
     }
 }
 
-# Trunks of different nets on one layer must keep apart where they overlap
+# Check that trunks of different nets keep apart
 foreach a $trunks {
     foreach b $trunks {
         lassign $a anet alayer ax az1 az2
@@ -882,9 +891,8 @@ foreach a $trunks {
     }
 }
 
-# Pack the metal3 tracks of one group of a zone. A net and its mirror image
-# share a track where their spans do not meet, and otherwise take neighbouring
-# tracks.
+# Pack the tracks of one group
+# A net and its mirror image share a track where their spans do not meet.
 proc fits {occupied index x1 x2} {
     if {![dict exists $occupied $index]} { return 1 }
     foreach {a b} [dict get $occupied $index] {
@@ -923,8 +931,8 @@ proc pack {spans} {
     return $assigned
 }
 
-# Order the items of a zone so that each net listed first in a pair of
-# $before lies above the other, keeping the given order where free
+# Order the items of a zone
+# Each net listed first in a pair of $before lies above the other.
 proc order_items {items before} {
     set done {}
     set left $items
@@ -952,26 +960,28 @@ proc order_items {items before} {
     return $done
 }
 
-# Tracks of each zone: the nets of the row above nearest that row, those of
-# the row below nearest it, and nets of both rows between them. The trim
-# drains and their balance nodes are nested in pairs between guard tracks of
-# vdd: the two nets of a pair lie on neighbouring tracks, and a second pair
-# runs under them in metal1, so that each net of a pair has the mirror image
-# of the other's neighbours.
+# Set the guards around mirror pairs
+# A mirror pair whose spans meet lies on neighbouring tracks between guard
+# tracks of vdd, so that each net has the mirror image of the other's
+# neighbours. A second pair without trunks may run under it in metal1.
 proc balanced {net} { expr {[image_of $net] ne ""} }
 set spaced_nets {latchp latchn intp intn inp inn}
-
-# Extra track length (um) on the lighter net of a trim pair, away from the
-# middle. A fine gate capacitor carries its node on both stripes and the
-# fine unit on one, and the nets of a pair differ in their stubs, so the
-# pairs differ by up to half a femtofarad without it. The lengths were set
-# from the extracted core, and must be set again whenever the trim rows change.
-set track_padding {
-    finep1 1.2 finep2 1.6 finen0 0.4 finen1 1.5 finen2 1.6 loadcp0 1.9
-}
 set guard_x1 [expr {-$edge - 0.15}]
 set guard_x2 [expr {$edge + 0.15}]
 set guard_reach [list [expr {-$edge}] $edge]
+
+# Pad the lighter net of a trim pair
+# Lengths are in um and are added away from the middle. The nets of a pair
+# differ in their stubs and stripes by up to half a femtofarad without them.
+# They were set from the extracted core, and must be set again whenever the
+# trim rows change.
+set track_padding {
+    finep1 1.2 finep2 1.6 finen0 0.4 finen1 1.5 finen2 1.6 loadcp0 1.9
+}
+
+# Assign the tracks of each zone
+# The nets of the row above lie nearest that row, those of the row below
+# nearest it, and nets of both rows between them.
 set zone_tracks {}
 for {set zone 0} {$zone < $zone_count} {incr zone} {
     set above [expr {$zone > 0 ? [lindex $row_names [expr {$zone - 1}]] : ""}]
@@ -989,14 +999,14 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
             if {$jnet eq $net && $jzone == $zone} { lappend to {*}[lrange $join 2 end] }
         }
         if {[llength $xs] && ![llength $to] && [lsearch -exact $common_nets $net] >= 0} {
-            # a net that is its own mirror image reaches every trunk of its own in the zone
+            # reach every trunk of a net that is its own image
             foreach trunk $trunks {
                 lassign $trunk tnet layer tx z1 z2
                 if {$tnet eq $net && $zone >= $z1 && $zone <= $z2 && [lindex $trunk 1] eq "metal4"} { lappend to $tx }
             }
         }
         if {[llength $xs] && ![llength $to]} {
-            # the nearest trunk of the net that serves this zone
+            # reach the nearest trunk
             set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
             set best ""
             foreach trunk $trunks {
@@ -1031,8 +1041,8 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
         dict set reach $net $to
     }
 
-    # A net whose stub comes down at some x must lie above a net whose stub
-    # comes up at the same x
+    # Keep opposite stubs apart
+    # A net whose stub comes down at some x lies above one whose stub comes up there.
     set before {}
     dict for {net terms} $nets {
         foreach term $terms {
@@ -1071,8 +1081,7 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
             }
         }
 
-        # pairs with a trunk take metal3, and a pair without one may run under
-        # a pair in metal1
+        # put pairs with a trunk in metal3
         set free {}
         set bound {}
         foreach pair $pairs {
@@ -1094,10 +1103,9 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
             set free [lrange $free 2 end]
         }
 
-        # the other nets of a row share tracks; those of both rows take one each,
-        # in an order that keeps their stubs apart
+        # pack the other nets of one row, and order those of both rows
         if {$group eq "both"} {
-            # a net and its mirror image share a track where their spans do not meet
+            # share a track with a mirror image that does not meet
             set taken {}
             dict for {net span} $rest {
                 if {[lsearch -exact $taken $net] >= 0} continue
@@ -1122,14 +1130,13 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
             lappend others [list $net $index $x1 $x2 [dict get $reach $net] metal3 $net]
         }
 
-        # the rest of the upper row's nets lie nearest that row, and of the lower row's nearest it
+        # lay the tracks out
         if {$group eq "upper" && $used} {
             foreach track $others { lset track 1 [expr {$count + [lindex $track 1]}]; lappend tracks $track }
             incr count $used
             set guarded 0
         }
         foreach item $items {
-            # a pair with trunks keeps a free track on either side instead of guards
             set spacer [expr {[lindex $item 0] eq "block" && [lsearch -exact $spaced_nets [lindex $item 1 0]] >= 0}]
             if {[lindex $item 0] eq "single"} {
                 foreach net [lrange $item 1 end] {
@@ -1140,8 +1147,8 @@ for {set zone 0} {$zone < $zone_count} {incr zone} {
                 set guarded 0
                 continue
             }
-            # the latch, integration and input nodes keep free tracks around and
-            # between them, inside guards, to keep their load low
+            # space the latch, integration and input nodes out inside their
+            # guards, to keep their load low
             if {$spacer} {
                 if {!$guarded} {
                     lappend tracks [list guard$count $count $guard_x1 $guard_x2 $guard_reach metal3 vdd]
@@ -1217,9 +1224,9 @@ foreach row $row_names {
     }
 }
 
-# Wells: one rectangle for each run of one bulk net in a row, broken where a
-# slot outside the wells lies between, and joined to the run of the same net
-# in the next row where they face each other
+# Draw the wells
+# One rectangle covers each run of a bulk net in a row, and joins the run of
+# the same net in the next row.
 set well_runs {}
 foreach row $row_names {
     set blockers {}
@@ -1261,10 +1268,10 @@ foreach upper [lrange $row_names 0 end-1] lower [lrange $row_names 1 end] {
     }
 }
 
-# Stubs from the terminals to their tracks, each with a landing as wide as
-# the via's enclosure, so that stubs of the two rows can end at neighbouring
-# tracks. The two nets of a mirror pair on neighbouring tracks both run on to
-# the farther one, so that their stubs match.
+# Draw the stubs
+# Each stub lands on its track with a pad as wide as the via's enclosure, so
+# that stubs of the two rows can end at neighbouring tracks. Both nets of a
+# nested mirror pair run on to the farther track, so that their stubs match.
 set stub_list {}
 dict for {zone nets} $zone_terms {
     set above [expr {$zone > 0 ? [lindex $row_names [expr {$zone - 1}]] : ""}]
@@ -1292,8 +1299,7 @@ dict for {zone nets} $zone_terms {
     }
 }
 
-# Pads that metal1 already joins and that are below the minimum metal2 area
-# are widened, a gate pad sideways and a stripe into a short stub
+# Widen the pads left without a stub
 foreach dead $dead_ends {
     lassign $dead zone x y row kind area
     if {$area >= 0.15} continue
@@ -1307,7 +1313,7 @@ foreach dead $dead_ends {
     lappend stub_list [list $x [expr {min($edge, $edge + $outward * 0.19)}] [expr {max($edge, $edge + $outward * 0.19)}] dead]
 }
 
-# Report stubs of different nets that come too close
+# Check that stubs of different nets keep apart
 foreach a $stub_list {
     foreach b $stub_list {
         lassign $a ax ay1 ay2 anet
@@ -1319,7 +1325,7 @@ foreach a $stub_list {
     }
 }
 
-# Tracks
+# Draw the tracks
 dict for {zone record} $zone_tracks {
     foreach track [lindex $record 1] {
         lassign $track name index x1 x2 - layer
@@ -1329,8 +1335,7 @@ dict for {zone record} $zone_tracks {
     }
 }
 
-# A via stack from metal3 up to a trunk: via3 alone onto metal4, or a metal4
-# pad and via4 onto metal5
+# Stack vias from metal3 up to a trunk
 proc via_up {layer x y {pad {}}} {
     global metal4_pads
     draw via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -1342,10 +1347,9 @@ proc via_up {layer x y {pad {}}} {
     }
 }
 
-# Via stacks from terminals straight up to their trunks, with the metal3 and
-# metal4 pads turned into the row. A pad below the metal2 minimum area is
-# lengthened out of the row, and where two such stacks of one net face each
-# other across a zone, their metal2 is joined.
+# Draw the via stacks under the trunks
+# Their pads turn into the row. Two stacks of one net that face each other
+# across a zone are joined in metal2.
 set trunk_points {}
 set stack_ends {}
 set metal4_pads {}
@@ -1374,7 +1378,7 @@ dict for {key ends} $stack_ends {
     draw metal2 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ends] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ends]
 }
 
-# Trunks, with a via at each track that reaches them
+# Put a via where a track meets its trunk
 dict for {zone record} $zone_tracks {
     foreach track [lindex $record 1] {
         lassign $track name index x1 x2 to layer net
@@ -1391,7 +1395,7 @@ dict for {zone record} $zone_tracks {
         }
     }
 }
-# Metal4 pads under a metal5 trunk that nearly meet are joined
+# Join metal4 pads that nearly meet
 dict for {x pads} $metal4_pads {
     set pads [lsort -real -index 0 $pads]
     foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
@@ -1401,6 +1405,7 @@ dict for {x pads} $metal4_pads {
     }
 }
 
+# Draw the trunks
 foreach trunk $trunks {
     lassign $trunk net layer x
     if {![dict exists $trunk_points [list $net $x]]} {
@@ -1413,8 +1418,8 @@ foreach trunk $trunks {
     draw $layer [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
 }
 
-# Label the ports on a track of their net, or on the metal1 bar that joins
-# their gates
+# Label the ports
+# A port goes on a track of its net, or on the metal1 bar that joins its gates.
 set index 1
 foreach net $ports {
     set found ""
