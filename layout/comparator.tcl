@@ -7,8 +7,8 @@ set devices {
     xtail    p 1.1   2     tail     reset    vdd      vdd
     xinp     p 6     0.35  intp     inp      tail     vdd
     xinn     p 6     0.35  intn     inn      tail     vdd
-    xcrossp  p 0.5   0.13  latchp   latchn   intp     tail
-    xcrossn  p 0.5   0.13  latchn   latchp   intn     tail
+    xcrossp  p 1     0.26  latchp   latchn   intp     tail
+    xcrossn  p 1     0.26  latchn   latchp   intn     tail
     xholdp   n 0.3   0.13  latchp   latchn   vss      vss
     xholdn   n 0.3   0.13  latchn   latchp   vss      vss
     xresip   n 0.15  0.13  intp     reset    vss      vss
@@ -223,7 +223,7 @@ set turned {pair_b up}
 # Lay out the latch
 # The cross-coupled pair and the reset switches of the integration nodes sit
 # with their stripe on that node right under its trunk.
-add_row latch_p {ntap xsensepp xcrossp@} {ntap:tail} 0.16
+add_row latch_p {ntap xsensepp xcrossp@} {ntap:tail} 0.5
 add_row latch_n {ptap xsensepn xreslp xholdp xresip} {ptap} 0.16
 
 # Lay out the output latch

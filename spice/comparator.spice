@@ -17,8 +17,8 @@ xinp intp inp tail vdd sg13_lv_pmos w=6u l=0.35u    $ 0.35 um tracks the trim de
 xinn intn inn tail vdd sg13_lv_pmos w=6u l=0.35u    $ same as xinp
 
 * regenerative latch
-xcrossp latchp latchn intp tail sg13_lv_pmos w=0.5u l=0.13u   $ minimum length for gain, width kept small to load the integration node lightly
-xcrossn latchn latchp intn tail sg13_lv_pmos w=0.5u l=0.13u   $ same as xcrossp
+xcrossp latchp latchn intp tail sg13_lv_pmos w=1u l=0.26u   $ four times the minimum area: at 0 V common mode a third of its threshold error reaches the input
+xcrossn latchn latchp intn tail sg13_lv_pmos w=1u l=0.26u   $ same as xcrossp
 xholdp latchp latchn vss vss sg13_lv_nmos w=0.3u l=0.13u      $ pulls the losing side down once the winner passes Vtn
 xholdn latchn latchp vss vss sg13_lv_nmos w=0.3u l=0.13u      $ same as xholdp
 
