@@ -50,8 +50,8 @@ def main():
 
     # pairs and single nets of the core
     groups = [
-        (("inp", "inn"), "input trunks over every trim row"),
-        (("tail",), "tail strap to the pair, trims and cross-coupled pair"),
+        (("inp", "inn"), "metal5 input trunks over the trim gates"),
+        (("tail",), "tail bus of every row"),
         (("intp", "intn"), "integration nodes to the switches and the latch"),
         (("latchp", "latchn"), "latch nodes"),
         (("latchpb", "latchnb"), "sense inverter outputs"),
