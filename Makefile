@@ -14,7 +14,7 @@ BENCHES := cal dc power comp trim offset dac bootstrap gate logic
 
 .PHONY: all setup rtl benches layout layout-png main test signoff pending crossed clean $(BENCHES)
 
-all: setup rtl benches layout build/spice/comparator_loaded.spice
+all: setup rtl benches layout
 
 # tools: installs what Debian gives, checks the rest
 setup:
@@ -33,12 +33,6 @@ benches: build/bench/cal_cosim.vvp build/bench/dc_cosim.vvp build/bench/offset_c
 build/bench/%_cosim.vvp: benches/%_cosim.sv benches/%_loop.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_cosim -o $@ $^
-
-# comparator schematic with the wire loads of the drawn core, for the converter benches
-build/spice/comparator_loaded.spice: spice/comparator.spice spice/comparator_wire_loads.inc
-	@mkdir -p $(@D)
-	sed '/^\.ends comparator/e cat spice/comparator_wire_loads.inc' spice/comparator.spice > $@
-	@grep -q '^cwinp ' $@
 
 # comparator core in Magic; the script writes the GDS only when Magic's own DRC is clean
 layout: build/layout/comparator.gds

@@ -363,6 +363,33 @@ Lumped wire loads against the extracted core
    reset line (28 fF) and the 40 trim drain and balance nodes (10 to 35 fF each), and a more compact
    core with one enable switch per half of the centroid is the fix.
 
+Compact core
+   The first drawn core routed every net in channels between the rows, so the inputs ran over every
+   trim row and the trim drains crossed the channels. The core is now drawn with its rows mirrored
+   about the centre line and the enable switches in a spine down the middle of each trim row, so
+   that each trim drain is a short track across its row. The inputs run on metal5 right over the
+   trim gates, the tail is a metal1 bus in each row, and the integration nodes run on metal4 over
+   the spine. The area fell from 7896 to 2567 µm² and the extracted wiring from 973 to about 385 fF:
+   inputs 36.7 and 33.0 fF (from 48.8 and 48.5), tail 58 fF (76), reset 19 fF (28), trim drain and
+   balance nodes 1.9 to 7.7 fF (11 to 35), while the integration nodes rose from 20.8 to 25.2 fF
+   because their trunk runs the whole height. The height of 93 µm is set by the track zones, not
+   the devices. With the latch pair at 1 by 0.26 µm the extracted core decides in 10.53, 14.23 and
+   8.43 ns at tt, ss_1v08_0c and ff_1v32_70c and takes 523 fJ a decision at tt
+   (signoff/comparator.toml).
+
+   Several slips of this layout were met on the way. One pair row faced its drains inwards and the
+   other outwards, so intp lay beside the tail and intn beside the vdd dummies, and the 1 mV
+   decision failed at tt and ff; both rows now face their drains outwards. The latch nodes had
+   different neighbours (6.7 against 8.3 fF) and the comparator chose latchp for every input up to
+   ±10 mV; mirror pairs whose tracks overlap now lie on neighbouring tracks between vdd guards. With
+   the guards right beside the latch nodes the decision took 23 ns at ss, and a free track around
+   each sensitive pair brought it back. The enable switches were more than 20 µm from a substrate
+   tap (latch-up rule LU.b), so every trim row now ends in substrate taps. Each fine gate-capacitor
+   copy carries its node on two stripes, so the balance nodes were up to 2.4 fF heavier than the
+   unit drains until each got a metal2 bar and a padded track. A coarse inp trunk and a fine inn
+   trunk on metal5 overlapped in one zone; LVS caught it, and the script now checks the spacing of
+   its trunks.
+
 Rows missed with the drawn core, attempts so far
    Each attempt below was a sign-off or bench run of the whole design at the three corners.
 

@@ -130,7 +130,9 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
      - Operating-point deck a corner: the 0.3 × 3 µm unit against a 1 × 0.35 µm coarse unit moves
        by −9.3 % from ss to ff (the old unit by +102 %). Trim bench rows trim_overlap and
        trim_fine_step at every corner; cal rows residual_offset and residual_offset_mismatch.
-       Open: trim_fine_step is missed at tt (1.11 mV on the schematic), see the design notes.
+       Both trim rows are met at every corner on the schematic with the drawn wire loads. On the
+       extraction of the compact core, run once at tt outside the sign-off, the largest fine step
+       is 1.11 mV, so the row is open for the extracted core.
    * - D2
      - serious
      - The trimmed offset moved with common mode over the mismatch run (−4.5 mV to 250 mV in one
