@@ -28,21 +28,33 @@ module cal_loop (
     // saw inp above inn, so the trip point lies below the input of that vote.
     // The input changes when check_valid rises, at the start of the next vote's
     // tracking period, so each strobe answers the input set at the one before.
-    task automatic bisect(input real span_mv, input integer steps, output real trip_mv);
+    // Both bisections start with the input already at zero, so the first strobe
+    // answers the first step.
+    task automatic bisect(input real span_mv, input integer steps, output real trip_mv,
+                          output bit bracketed);
         real low_mv, high_mv, test_mv;
+        bit above_all, below_all;
         low_mv = -span_mv;
         high_mv = span_mv;
         test_mv = 0.0;
+        above_all = 1'b1;
+        below_all = 1'b1;
         vd = vd_code(test_mv);
-        @(posedge check_valid);
         for (int i = 0; i < steps; i++) begin
             @(posedge check_valid);
-            if (check_sign) high_mv = test_mv;
-            else low_mv = test_mv;
+            if (check_sign) begin
+                high_mv = test_mv;
+                below_all = 1'b0;
+            end else begin
+                low_mv = test_mv;
+                above_all = 1'b0;
+            end
             test_mv = (low_mv + high_mv) / 2.0;
             vd = vd_code(test_mv);
         end
         trip_mv = (low_mv + high_mv) / 2.0;
+        bracketed = !(above_all || below_all);
+        if (!bracketed) $display("error: trip point outside +- %0.2f mV", span_mv);
     endtask
 
     task automatic release_reset();
@@ -52,6 +64,7 @@ module cal_loop (
 
     initial begin
         real trip_mv;
+        bit bracketed;
         rst_n = 1'b0;
         check = 1'b1;
         cm = 2'd0;
@@ -61,10 +74,12 @@ module cal_loop (
         // offset before trim: check high at reset release holds the code at zero
         $display("cal_loop: offset before trim");
         release_reset();
-        bisect(64.0, 8, trip_mv);
+        bisect(64.0, 8, trip_mv, bracketed);
         raw_mv = -trip_mv;
-        $display("raw_offset_mv = %0.4f", raw_mv);
-        raw_printed = 1'b1;
+        if (bracketed) begin
+            $display("raw_offset_mv = %0.4f", raw_mv);
+            raw_printed = 1'b1;
+        end
 
         // search from the power-up state, inputs shorted
         $display("cal_loop: offset search");
@@ -81,13 +96,17 @@ module cal_loop (
         $display("done_clocks = %0d", done_clocks);
         $display("cal_sat_flag = %0d", cal_sat);
 
-        // residual at the calibrated code
+        // Raise check three clocks after cal_done, once the last search vote has
+        // been taken: check during that vote would make it a check vote and leave
+        // the search one fine step short. The residual is bisected inside
+        // +-3.2 mV, a few fine steps; one beyond that misses the limit anyway and
+        // is reported as unbracketed.
         repeat (3) @(posedge clk);
         check = 1'b1;
         $display("cal_loop: residual offset");
-        bisect(12.8, 9, trip_mv);
+        bisect(3.2, 7, trip_mv, bracketed);
         residual_mv = -trip_mv;
-        $display("residual_offset_mv = %0.4f", residual_mv);
+        if (bracketed) $display("residual_offset_mv = %0.4f", residual_mv);
         $display("cal_loop: finished");
         finished = 1'b1;
     end
