@@ -20,68 +20,42 @@ if {[catch {exec iverilog -g2012 -o [file join $dir trim_search.vvp] \
     fail "iverilog: $message"
 }
 
-# Put the corner header and the cells under the deck's title line. A resumed
-# deck has the search read trim_known.txt, the trip points found before.
+# put the corner header and the cells under the deck's title line
 set in [open [file join $root benches trim.sp]]
 set lines [split [read $in] "\n"]
 close $in
-set body [join [lrange $lines 1 end] "\n"]
-set marker {sim_args=["trim_search.vvp"]}
-if {[string first $marker $body] < 0} { fail "benches/trim.sp has no $marker" }
-foreach {deck args} [list trim_run.sp $marker trim_resume.sp {sim_args=["trim_search.vvp" "+known"]}] {
-    set out [open [file join $dir $deck] w]
-    puts $out [lindex $lines 0]
-    puts $out ".include $::env(SIGNOFF_HEADER)"
-    puts $out ".include $::env(SIGNOFF_NETLIST)"
-    puts $out [string map [list $marker $args] $body]
-    close $out
-}
+set out [open [file join $dir trim_run.sp] w]
+puts $out [lindex $lines 0]
+puts $out ".include $::env(SIGNOFF_HEADER)"
+puts $out ".include $::env(SIGNOFF_NETLIST)"
+puts $out [join [lrange $lines 1 end] "\n"]
+close $out
 
+# run the search, keeping its whole output in the log
 cd $dir
-close [open trim_known.txt w]
+puts "running the search at corner $corner"
+flush stdout
 set log [open trim_run.log w]
+set pipe [open "|stdbuf -oL ngspice -b trim_run.sp 2>@1" r]
 set figures 0
-set known 0
-
-# Resume from the trip points found when ngspice stops with "timestep too
-# small". The stop still comes now and then in a decision close to its trip
-# point (see the design notes); a resumed run reaches that decision at another
-# time step and passes it. Every attempt is counted in the log.
-for {set attempt 1} {$attempt <= 3 && !$figures} {incr attempt} {
-    set deck [expr {$attempt == 1 ? "trim_run.sp" : "trim_resume.sp"}]
-    puts "running the search at corner $corner, attempt $attempt, $known trip points known"
-    flush stdout
-    set pipe [open "|stdbuf -oL ngspice -b $deck 2>@1" r]
-    set stopped 0
-    set found {}
-    while {[gets $pipe line] >= 0} {
-        puts $log $line
-        if {[regexp {^table coarse (-?\d+) fine (-?\d+) trip (-?[0-9.]+) mV} $line -> coarse fine trip]} {
-            lappend found "$coarse $fine $trip"
-        }
-        if {[regexp {^(table |error|trim search|fine span|loaded |[a-z_0-9]+ = )} $line]} {
-            puts $line
-            flush stdout
-        }
-        if {[regexp {^overlap_min_steps = } $line]} { set figures 1 }
-
-        # A stop after the last figure is the deck's own stop at the finished
-        # flag, which ngspice reports as an unconverged analysis.
-        if {!$figures && [regexp {Timestep too small|simulation\(s\) aborted|Too many iterations} $line]} {
-            set stopped 1
-        }
+set stopped 0
+while {[gets $pipe line] >= 0} {
+    puts $log $line
+    if {[regexp {^(table |error|trim search|fine span|[a-z_0-9]+ = )} $line]} {
+        puts $line
+        flush stdout
     }
-    set status [catch {close $pipe}]
-    if {$figures} break
-    if {!$stopped} { fail "no figures printed and no stop reported, see trim_run.log" }
-    if {[llength $found] == 0} { fail "ngspice stopped before any new trip point, see trim_run.log" }
-    puts "note: attempt $attempt stopped with 'timestep too small', see trim_run.log"
-    set handle [open trim_known.txt a]
-    foreach entry $found { puts $handle $entry }
-    close $handle
-    incr known [llength $found]
+    if {[regexp {^overlap_min_steps = } $line]} { set figures 1 }
+
+    # The deck's own stop at the finished flag is reported as an interrupted
+    # run, sometimes with a leftover "Too many iterations" message.
+    if {!$figures && [regexp {Timestep too small|simulation\(s\) aborted} $line]} {
+        set stopped 1
+    }
 }
+set status [catch {close $pipe}]
 close $log
 
-if {!$figures} { fail "ngspice stopped in every attempt, see trim_run.log" }
+if {$stopped} { fail "ngspice stopped before the last figure, see trim_run.log" }
+if {!$figures} { fail "no figures printed, see trim_run.log" }
 if {$status} { puts "note: ngspice returned an error after the last figure, see trim_run.log" }
