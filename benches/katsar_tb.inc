@@ -57,14 +57,17 @@ xadc vinp vinn vref vdd vss clk_sample clk_conv sample_en track comp_en
 * hold the floating top plates for the operating point
 .ic v(xadc.topp)={vcm} v(xadc.topn)={vcm}
 
-* Solver settings of the whole-converter benches. Gear with more iterations a step
-* rides through the latch's regeneration; the shunt resistors keep nodes behind open
-* switches defined; trtol stays at the 1 that ngspice sets with XSPICE. The rest keep
-* ngspice from stopping with "timestep too small" at a regenerating decision (see the
-* design notes): XSPICE limits how far an analog input of a code model (the
-* adc_bridge) may move between Newton iterations, by default a quarter of its value
-* or 0.1 V, and counts each limited iteration as unconverged, so convstep and
-* convabsstep at 100 leave that input free (it draws no current); cshunt adds 10 aF
-* from every node to ground, a few percent of the gate capacitance of the smallest
-* device, which removed most of the stops that remained.
-.options method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* Solver settings of the whole-converter benches. The PSP devices are loaded
+* through OSDI, which evaluates them at the last Newton iterate with no predictor
+* and no voltage limiting, so when one attempt at a time step fails to converge,
+* every shorter retry starts from the same failed iterate and ngspice stops with
+* "timestep too small". With reltol=1e-4 that happened now and then in a slow
+* regeneration close to a trip point. reltol is therefore ngspice's default, and
+* trtol=0.1 holds the truncation-error tolerance (their product) where reltol=1e-4
+* had it; a deck that needs less accuracy raises trtol. Gear rides through the
+* regeneration, and the shunt resistors keep nodes behind open switches defined.
+* XSPICE limits how far an analog input of a code model (the adc_bridge) may move
+* between Newton iterations and counts each limited iteration as unconverged, so
+* convstep and convabsstep at 100 leave that input free (it draws no current).
+* cshunt adds 10 aF from every node to ground.
+.options method=gear reltol=1e-3 trtol=0.1 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100

@@ -92,8 +92,10 @@ xbdum decb outn vdd vss sg13g2_buf_1
 cw_comp_clk comp_clk vss 8f
 cw_dec dec vss 5f
 
-* solver settings of the whole-converter benches
-.options method=gear reltol=1e-4 itl4=100 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* Solver settings of benches/katsar_tb.inc with a truncation error five times
+* looser. Mismatch sample 6 at tt gave the same shifts as with trtol=0.1, and a
+* trimmed offset one 0.03 mV bisection step apart.
+.options method=gear reltol=1e-3 trtol=0.5 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 
 .tran 50n 600u
 .save v(finished)
