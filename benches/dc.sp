@@ -16,6 +16,9 @@ actl [d_dec d_check d_rst_n d_clk_sample d_clk_conv]
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/dc_cosim.vvp"] delay=100p
 abfin [b_finished] [finished] unit_bit
 
+* Every input sits 1.5 LSB from a transition, so a truncation error ten times
+* looser than a trip point needs is enough here.
+.options trtol=1
 .tran 50n 210u
 .save v(finished) v(xadc.topp) v(xadc.topn)
 

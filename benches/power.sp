@@ -16,6 +16,10 @@ actl [d_dec d_check d_rst_n d_clk_sample d_clk_conv]
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/dc_cosim.vvp" "+inputs=5"] delay=100p
 abwin [b_window b_finished] [window finished] unit_bit
 
+* The supply energy takes a truncation error three times looser than a trip
+* point needs: at tt the analog power read 0.3 % below the reltol=1e-4 run with
+* trtol=0.3, and 0.9 % below with trtol=1.
+.options trtol=0.3
 .tran 50n 180u
 .save v(window) v(finished) v(vdd) v(vref_src) i(vdd) i(vref)
 
