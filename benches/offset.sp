@@ -93,8 +93,9 @@ cw_comp_clk comp_clk vss 8f
 cw_dec dec vss 5f
 
 * Solver settings of benches/katsar_tb.inc with a truncation error five times
-* looser. Mismatch sample 6 at tt gave the same shifts as with trtol=0.1, and a
-* trimmed offset one 0.03 mV bisection step apart.
+* looser, to hold the CPU budget. Against trtol=0.1, the shifts of mismatch
+* samples 6 and 7 at tt moved by at most 0.13 mV, so a shift within about
+* 0.15 mV of its limit needs a run with trtol=0.1.
 .options method=gear reltol=1e-3 trtol=0.5 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 
 .tran 50n 600u
