@@ -16,8 +16,10 @@ actl [d_dec d_check d_rst_n d_clk_sample d_clk_conv]
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/dc_cosim.vvp"] delay=100p
 abfin [b_finished] [finished] unit_bit
 
-* Every input sits 1.5 LSB from a transition, so a truncation error ten times
-* looser than a trip point needs is enough here.
+* Every input sits 1.5 LSB from a transition, so the truncation error may be ten
+* times looser than for a trip point. Against the reltol=1e-4 runs, the codes came
+* out the same at tt and ff_1v32_70c; at ss_1v08_0c five read one higher and the
+* worst error stayed at 1 LSB.
 .options trtol=1
 .tran 50n 210u
 .save v(finished) v(xadc.topp) v(xadc.topn)
