@@ -92,11 +92,11 @@ xbdum decb outn vdd vss sg13g2_buf_1
 cw_comp_clk comp_clk vss 8f
 cw_dec dec vss 5f
 
-* Solver settings of benches/katsar_tb.inc with a truncation error five times
-* looser, to hold the CPU budget. Against trtol=0.1, the shifts of mismatch
-* samples 6 and 7 at tt moved by at most 0.13 mV, so a shift within about
-* 0.15 mV of its limit needs a run with trtol=0.1.
-.options method=gear reltol=1e-3 trtol=0.5 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* Solver settings of benches/katsar_tb.inc with a truncation error three times
+* looser, as in the cal deck. At five times looser the 250 mV shift of mismatch
+* sample 7 moved by 0.13 mV against trtol=0.1, across its limit, and a bare
+* comparator deck stopped with "timestep too small".
+.options method=gear reltol=1e-3 trtol=0.3 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 
 .tran 50n 600u
 .save v(finished)
