@@ -46,13 +46,15 @@ xdut inp inn clk outp outn pin_cp0 pin_cp1 pin_cp2 pin_cp3 pin_cp4 pin_cp5 pin_c
 xloadp bufp outp vdd 0 sg13g2_buf_1
 xloadn bufn outn vdd 0 sg13g2_buf_1
 
-* The Newton tolerance (reltol) is ngspice's default, and trtol=0.1 holds the
-* truncation-error tolerance, their product, where reltol=1e-4 had it: trtol=1
-* moved the offset bench's trip points by 0.1 to 0.2 mV. With reltol=1e-4 the
-* run stopped with "timestep too small" in a slow regeneration now and then,
-* for the reason given in benches/katsar_tb.inc. rshunt ties the nodes behind
-* open trim switches, which float on junction leakage alone.
-.option method=gear reltol=1e-3 trtol=0.1 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* The Newton tolerance (reltol) is ngspice's default, and a small trtol holds the
+* truncation-error tolerance, their product, near where reltol=1e-4 had it:
+* trtol=1 moved the offset bench's trip points by 0.1 to 0.2 mV. With reltol=1e-4
+* the run stopped with "timestep too small" in a slow regeneration now and then,
+* for the reason given in benches/katsar_tb.inc. On the extracted core at tt the
+* run still stopped at 10.93 us with trtol=0.1 and ran through with 0.2, so the
+* trigger is fragile rather than gone. rshunt ties the nodes behind open trim
+* switches, which float on junction leakage alone.
+.option method=gear reltol=1e-3 trtol=0.2 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 1n 400u 0 5n
 
 .control

@@ -144,6 +144,19 @@ Calibration stopped at the end of the trim range
    stops but left others. The whole-converter benches (through benches/katsar_tb.inc) and the trim
    deck set convstep, convabsstep and cshunt; the stop of sample 3 stays open.
 
+   The remaining stops came from the Newton tolerance. OSDI evaluates the PSP devices at the last
+   Newton iterate, and when ngspice rejects a time point it cuts the step without restoring that
+   iterate, so one attempt that fails to converge starts every shorter retry from the same failed
+   point. With reltol=1e-4 that happened now and then in a slow regeneration close to a trip point.
+   Offset mismatch sample 6 at tt stopped at 47.83 µs, 14.6 ns into such a decision; paused one
+   point earlier and resumed unchanged it stopped at the same time, and resumed with reltol=1e-3 it
+   ran on. A truncation error seven times looser at reltol=1e-4 still stopped (at 59.08 µs), so the
+   step size is not the trigger. The benches now use ngspice's default reltol of 1e-3 with
+   trtol=0.1, which keeps the truncation error where reltol=1e-4 had it, and the cal, power and
+   offset decks raise trtol to 0.3, dc to 1. Offset samples 6 and 7 and the trim bench at the three
+   corners then ran through in their first attempt, and the trim bench's restart was removed. The
+   exact iterate that fails first was not observed.
+
 Trim that shrinks with common mode
    The trim table at tt (trim bench) gives 53.5 mV at coarse +7 and 0 V common mode but about 44 mV
    at 500 mV, so a large trim code set at the final-bit common mode leaves several millivolts at the
@@ -177,12 +190,15 @@ Weak inversion against decision time
    stays current-limited in moderate inversion, so the trim shrinks with common mode (see the note
    above). Not fixed.
 
-Trim bench restarts
-   Before the settings above were found, the trim bench's script was made to restart the search from
-   the codes already measured when ngspice stopped. The restart stays as a guard and prints a note
-   in the command log when it acts. With convstep, convabsstep and cshunt set, the trim runs at tt
-   and ff_1v32_70c passed in their first attempt; at ss_1v08_0c the first attempt still stopped,
-   after 113 trip points, and the second finished the table.
+Trim decision read as unknown
+   With the new tolerances one trim decision at ss_1v08_0c, its input within microvolts of the trip
+   point, resolved just as the clock fell, and the search refused to print its figures. Such a
+   decision is now taken as 0 and counted as unresolved; an output that never resolves still fails.
+
+Check raised right after cal_done
+   When the cal bench raised check in the clock after cal_done, the last vote of the search became a
+   check vote, the search stopped one fine step short, and the residual read +0.525 mV instead of
+   −0.525 mV at tt. The bench loop waits three clocks before it raises check.
 
 Fine step too large at ff
    With the final sizes the fine step reaches 1.07 mV at tt and 1.68 mV at ff_1v32_70c (trim bench),
@@ -261,7 +277,7 @@ Latch pair mismatch against common mode
    passes 0.02. The minimum-size latch PMOS, with about 14 mV of threshold spread, was thus the
    largest part of the raw offset and of its change with common mode. They are now 1 by 0.26 µm,
    four times the area. Over the offset bench's mismatch run (tt, 8 samples, schematic with the
-   drawn wire loads) the raw offset's spread fell from 3.38 to 2.43 mV and that of its change to
+   first drawn core's wire loads) the raw offset's spread fell from 3.38 to 2.43 mV and that of its change to
    250 mV from 1.44 to 0.75 mV. The trimmed offset now moves by −1.16 to +0.22 mV to 250 mV and by
    −1.28 to +0.28 mV to 500 mV, and every sample gives a value. The decision time at ss_1v08_0c
    fell from 21.38 to 20.12 ns (comp bench, same schematic), for a reason not studied. Sizes of 1 by 0.35, 1.5 by 0.35 and 2 by 0.5 µm gave 21.43,
@@ -280,9 +296,10 @@ Bare schematic at loose tolerance
    on, and a slow ramp gave scattered decisions over ±3 mV. With trtol=1 or reltol=1e-5 every
    decision was right, at 45 and 58 % more CPU time. The floating trim drain and balance nodes,
    which have only junction capacitance there, are the likely cause, though this was not proven.
-   The converter benches simulate the schematic with the drawn wire loads, and there the offset
-   bench gave the same figures at reltol 1e-5 as at 1e-4 (within 0.06 mV over its 8 mismatch
-   samples). A deck for the bare schematic needs reltol=1e-5 or trtol=1.
+   On the schematic with the first drawn core's wire loads, which the converter benches then
+   simulated, the offset bench gave the same figures at reltol 1e-5 as at 1e-4 (within 0.06 mV over
+   its 8 mismatch samples), and at 1e-5 its samples 6 and 7 ran through. With the benches' later settings (reltol=1e-3 and trtol=0.1 or 0.3) the same deck
+   decided correctly and ran faster, while trtol=0.5 stopped with "timestep too small".
 
 Comparator core layout
 ----------------------
@@ -391,25 +408,46 @@ Compact core
    its trunks.
 
 Rows missed with the drawn core, attempts so far
-   Each attempt below was a sign-off or bench run of the whole design at the three corners.
+   Each attempt below was a sign-off or bench run of the whole design at the three corners. "Lumped"
+   is the comparator's schematic with wire loads lumped from an extraction, which the converter
+   benches simulated until the compact core; "extracted" is the core's own extraction, which they
+   simulate now.
 
    dac_parasitic (1 ± 0.1 unit):
 
    1. 20 fF unit, no dummy, strap estimate 18.1 fF: 1.49 to 1.82 units (dac bench, first cut).
    2. 47.9 fF unit, dummy of 0.119 unit, strap estimate 10.9 fF, comparator schematic without its
       input wiring: 0.921, 0.992 and 1.085 units at ss, tt and ff (dac bench), met.
-   3. The same array with the drawn core's wire loads lumped into the comparator's schematic: 1.67,
-      1.81 and 1.98 units (sign-off run of 05b1bf0). Not met. No attempt has yet cut the input
-      wiring itself.
+   3. The same array with the first drawn core, lumped: 1.67, 1.81 and 1.98 units (sign-off run of
+      05b1bf0).
+   4. The compact core, which cut each input's wiring from 48.8 to 36.7 fF: 1.50, 1.62 and 1.77
+      units lumped (dac bench at each corner), and 1.51, 1.63 and 1.79 units extracted (sign-off
+      run of the commit that moved the converter benches onto the extraction). Not met. A unit that
+      carries this parasitic at 0.83 of itself would be about 87 fF, and the reference power, 1.36 µW
+      at 47.9 fF, would rise to about 2.5 µW. The parasitic itself must shrink: trim gates that leave
+      the inputs when disabled.
 
-   decision_time on the converter's schematic (20 ns at ss_1v08_0c): two estimates of the same
-   drawn wiring, 25.85 ns with every net's wiring lumped whole to ground and 21.38 ns with coupling
-   counted half on each net. The extracted core meets the row (19.89 ns). No change to the circuit
-   has been tried yet.
+   decision_time (20 ns at ss_1v08_0c): 25.85 ns and 21.38 ns on two lumped estimates of the first
+   drawn core, whose extraction gave 19.89 ns. With the latch pair at 1 by 0.26 µm, 20.12 ns on the
+   same estimate. The compact core decides in 14.23 ns extracted (signoff/comparator.toml) and 13.87
+   ns in the converter's sign-off, met.
 
-   analog_power (2 µW at tt): one run, 2.21 µW with the drawn wire loads (sign-off run of 05b1bf0),
-   against 1.80 µW before them. No change has been tried yet.
+   analog_power (2 µW at tt): 2.21 µW with the first drawn core lumped (sign-off run of 05b1bf0),
+   1.99 µW with the compact core lumped, and 1.95 µW extracted (power bench), met, though above the
+   1.8 µW design line.
 
-   trimmed_offset_250mv_mismatch (±1 mV): one run with the drawn wire loads, −1.22 to +1.66 mV
-   (6 of 8 samples), after an earlier run with the previous wire estimates gave −1.97 to +2.66 mV
-   (7 of 8 samples). Neither cause has been mended yet.
+   trimmed_offset_250mv_mismatch (±1 mV, offset bench, tt, 8 samples):
+
+   1. First drawn core, lumped: −1.22 to +1.66 mV in 6 samples, two stopped in ngspice.
+   2. Latch pair at 1 by 0.26 µm, same estimate: −1.16 to +0.22 mV, every sample with a value.
+   3. Compact core, extracted, with the benches' present tolerances: −0.34 to +1.41 mV, samples 2
+      and 7 outside. Not met. The remaining part is the fine trim's shrink with common mode (see
+      Latch pair mismatch against common mode).
+
+   trim_fine_step and trim_overlap on the extracted core (at most 1.0 mV, at least 1 fine step):
+   with the balance capacitors at 1.85 µm the compact core's extraction gives 1.01, 0.89 and 1.11 mV
+   and an overlap of 1.37, 1.59 and 0.43 steps at tt, ss and ff (trim bench, runs outside the
+   sign-off). At 1.75 µm the lumped schematic met both rows at every corner (0.975, 0.84 and 1.00
+   mV), but the extraction gave 1.075, 0.93 and 1.16 mV with an overlap of 0.83 at ff, so the length
+   stays at 1.85 µm. These follow the three attempts at tt above (Fine step at tt, three attempts);
+   the fine step must be made of current alone before it can track the coarse step.
