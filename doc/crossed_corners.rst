@@ -19,8 +19,10 @@ ff_1v32_70c_capwcs     ff       1.32 V  70 °C   bcs, MIM wcs
 
 The benches are comp (comparator), dac (DAC half with the comparator on its top plate), bootstrap
 (sampling switch into the array) and gate (clock gate). Every figure is from the schematic, with the
-comparator's wire loads lumped from its extraction (spice/comparator_wire_loads.inc), from one
-``make crossed`` run on commit 05b1bf0, the circuits of the sign-off run that the datasheet quotes.
+first drawn core's wire loads lumped from its extraction, from one ``make crossed`` run on commit
+05b1bf0. The core has since been redrawn more compactly and the converter benches now simulate its
+extraction; ``make crossed`` has not been run again on it, so these figures describe the earlier
+core.
 
 Results
 -------

@@ -6,11 +6,10 @@ katsar is a 10-bit, 100 kS/s differential SAR ADC on IHP SG13G2 sg13_lv devices.
 1.6 MHz conversion clock. Full scale is ±1.0 V differential and one LSB is 1.95 mV. The comparator offset
 is cancelled at wake-up by a 4-bit coarse and a 4-bit fine trim array.
 
-The comparator with its trim array is drawn as the core (see Comparator core below). Its own figures come
-from the extracted layout, through signoff/comparator.toml. The converter figures come from the
-schematic, in which the comparator carries the wire loads of its extraction as lumped capacitors
-(spice/comparator_wire_loads.inc). Each figure names the run that made it, and
-``signoff sim signoff/katsar.toml BENCH --corner CORNER`` repeats a run.
+The comparator with its trim array is drawn as the core (see Comparator core below). Every figure
+comes from transistor-level runs in which the comparator is its drawn core, extracted with
+capacitance only, and the other blocks are their schematics. Each figure names the run that made it,
+and ``signoff sim signoff/katsar.toml BENCH --corner CORNER`` repeats a run.
 
 Power-up and calibration
 ------------------------
@@ -33,29 +32,30 @@ Comparator core
 
 .. image:: comparator_layout.png
 
-The core is drawn in Magic by layout/comparator.tcl from the kit's device generators, 66.9 × 119.7 µm
-(7896 µm²). The input pair is a common centroid of four 1.5 µm fingers a side, ABBA over two rows with
-dummies at the row ends. Every coarse trim device is split into two parallel halves, one on each side of
-the centre line, and the fine units of each binary group are spread the same way. Each balance copy sits
-at the mirror place of the device it balances, and every trim drain node and its balance node are
-padded to equal wiring within 0.15 fF, because 1 fF of difference moves the trip point by about 3.5 mV.
+The core is drawn in Magic by layout/comparator.tcl from the kit's device generators, 27.3 × 94.0 µm
+(2567 µm²). Its rows are mirrored about the centre line. The input pair is a common centroid, ABBA
+over two rows with dummies at the row ends. Every trim step has a part on each side of the centre
+line, the enable switches form a spine down the middle of each trim row, and each balance copy sits
+at the mirror place of the device it balances. Every trim drain node and its balance node are padded
+to equal wiring within 0.06 fF, because 1 fF of difference moves the trip point by about 3.5 mV. The
+inputs run on metal5 over the trim gates and carry 33 to 37 fF of wiring each.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (signoff/comparator.toml, extracted, run on commit 829d24a in CI)
+   * - Figure (signoff/comparator.toml, extracted, CI run)
      - Limit
      - tt
      - ss_1v08_0c
      - ff_1v32_70c
    * - Decision time, 1 mV at 0 V common mode (comp)
      - ≤ 20 ns
-     - 11.80 ns
-     - 19.89 ns
-     - 8.58 ns
+     - 10.53 ns
+     - 14.23 ns
+     - 8.43 ns
    * - DRC errors, LVS
      - 0, match
-     - 0 errors, 121 devices and 27 ports match
+     - 0 errors, LVS match
      - 
      - 
 
@@ -76,8 +76,7 @@ Measured figures
 
 Corners are tt (1.2 V, 27 °C), ss_1v08_0c (1.08 V, 0 °C) and ff_1v32_70c (1.32 V, 70 °C). A dash
 means that the run was not made. Every figure in this table comes from the sign-off run of
-signoff/katsar.toml on commit 05b1bf0 (schematic, with the comparator's wire loads lumped from its
-extraction).
+signoff/katsar.toml in CI (extracted comparator core, the other blocks as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +90,12 @@ extraction).
      - ±1 LSB at tt, ±2 LSB
      - 1 LSB
      - 1 LSB
-     - 2 LSB
+     - 1 LSB
    * - Residual offset after calibration (cal)
      - ±1.5 mV
-     - −0.53 mV
-     - −0.38 mV
-     - −0.78 mV
+     - −0.93 mV
+     - −0.63 mV
+     - −0.33 mV
    * - Offset before trim, no mismatch (cal)
      - printed
      - −0.25 mV
@@ -106,7 +105,7 @@ extraction).
      - 256
      - 71
      - 71
-     - 71
+     - 64
    * - Trimmed offset change to 250 mV common mode (offset)
      - ±1 mV
      - +0.03 mV
@@ -114,54 +113,54 @@ extraction).
      - +0.03 mV
    * - Trimmed offset change to vcm (offset)
      - ±2 mV
-     - +0.03 mV
-     - +0.03 mV
-     - +0.03 mV
+     - +0.09 mV
+     - +0.09 mV
+     - +0.09 mV
    * - Trim range, positive and negative (trim)
      - ≥ 40 mV
-     - 52.40, 52.37 mV
-     - 42.75, 42.78 mV
-     - 61.88, 61.85 mV
+     - 52.30, 52.18 mV
+     - 41.35, 41.32 mV
+     - 63.64, 63.62 mV
    * - Largest coarse step, largest fine step (trim)
      - f ≤ 1.0 mV
-     - 7.06, 0.91 mV
-     - 5.75, 0.84 mV
-     - 8.63, 0.96 mV
+     - 7.03, 1.01 mV (missed)
+     - 5.83, 0.89 mV
+     - 9.36, 1.14 mV (missed)
    * - Fine overlap of adjacent coarse codes (trim)
      - ≥ 1 fine step
-     - 1.60 steps
-     - 1.17 steps
-     - 1.09 steps
+     - 1.32 steps
+     - 1.59 steps
+     - 0.51 steps (missed)
    * - Decision time, 1 mV at 0 V common mode (comp)
      - ≤ 20 ns
-     - 13.28 ns
-     - 21.38 ns (missed)
-     - 10.93 ns
+     - 10.53 ns
+     - 13.87 ns
+     - 8.38 ns
    * - Decision time, 1 mV at vcm (comp)
      - ≤ 150 ns
-     - 13.16 ns
-     - 24.03 ns
-     - 9.53 ns
+     - 10.81 ns
+     - 19.94 ns
+     - 7.81 ns
    * - Comparator energy a decision (comp)
      - about 300 fJ
-     - 815 fJ
-     - 578 fJ
-     - 1266 fJ
+     - 523 fJ
+     - 370 fJ
+     - 776 fJ
    * - Analog power at 100 kS/s (power)
      - ≤ 2 µW
-     - 2.21 µW (missed)
+     - 1.95 µW (vdd 0.60, vref 1.35)
      - −
      - −
    * - Top-plate parasitic plus dummy (dac)
      - 1 ± 0.1 unit
-     - 1.81 (missed)
-     - 1.67 (missed)
-     - 1.98 (missed)
+     - 1.63 (missed)
+     - 1.51 (missed)
+     - 1.79 (missed)
    * - Slowest DAC bit settling to 0.1 LSB (dac)
      - ≤ 300 ns
-     - 100.6 ns
-     - 145.4 ns
-     - 71.6 ns
+     - 101.0 ns
+     - 145.6 ns
+     - 72.5 ns
    * - Sampling time constant into the array from 1 kohm (bootstrap)
      - ≤ 100 ns
      - 58.0 ns
@@ -186,13 +185,13 @@ extraction).
 The logic bench (Icarus, once) gives 0 failures, 0 saturation misses and 0 unknown outputs after
 reset.
 
-Three rows are missed with the drawn core's wire loads, and ``signoff/pending`` gives their reasons.
-The decision time at ss_1v08_0c is 21.38 ns on the schematic, where lumping each net's wiring to
-ground overstates the load: the extracted core decides in 19.89 ns there. The comparator energy has
-grown with the wiring of the tail, the reset line and the trim drain nodes, which takes the analog
-power to 2.21 µW. The input wiring of the drawn core, about 38 fF on each top plate, leaves the
-parasitic near two units, so full scale shrinks by about 0.8 LSB and codes 8 and 254 read one or two
-codes low.
+Three groups of rows are missed, and ``signoff/pending`` gives their reasons. The top-plate parasitic
+is about 1.5 units: the comparator's inputs carry 33 to 37 fF of wiring besides the pair and trim
+gates. Full scale is then about 0.6 LSB short, so the lowest code reads one low. The fine trim step
+reaches 1.01 mV at tt and 1.14 mV at ff_1v32_70c, and the fine sweep at ff overlaps the next
+coarse code by only 0.51 of a step, because the fine step is partly the units' channel
+charge, which does not grow from ss to ff as the coarse current does. The residual offset still holds
+well inside its limit at every corner.
 
 Mismatch
 ~~~~~~~~
@@ -208,34 +207,34 @@ different draws, because the draws follow the netlist.
      - Over the 8 samples
    * - Offset before trim (cal)
      - printed
-     - −6.25 to +0.75 mV
+     - −2.75 to +0.75 mV
    * - Residual offset after calibration (cal)
      - ±1.5 mV
-     - −0.68 to +0.88 mV
+     - −0.93 to +0.68 mV
    * - Clocks from reset to cal_done (cal)
      - 256
-     - 22 to 71
-   * - Offset before trim at 0 V (offset)
-     - printed
-     - −7.38 to +3.13 mV
+     - 50 to 64
    * - Trimmed offset change to 250 mV (offset)
      - ±1 mV
-     - −1.22 to +1.66 mV in 6 samples (missed); samples 6 and 7 stop in ngspice
+     - −0.34 to +1.41 mV (missed in samples 2 and 7)
    * - Trimmed offset change to vcm (offset)
      - ±2 mV
-     - −1.47 to +1.47 mV in 6 samples; samples 6 and 7 stop in ngspice
+     - −0.53 to +1.91 mV
 
-The offset bench shows why the trimmed offset moves with common mode: the raw offset itself changes by
-−2.1 to +3.1 mV from 0 V to 500 mV (sample 4, raw −7.4 mV, changes by +2.6 mV to 250 mV), and the trim
-shrinks toward vcm. The design notes give both causes.
+The calibration time to plan for is the worst over the corners and the mismatch run: 71 clk_conv
+periods (44 µs at 1.6 MHz), against the 161 that the search can take.
+
+The offset bench separates the causes of the trimmed offset's change with common mode. The latch
+pair passed a third of its threshold error to the input at 0 V but an eighth at 250 mV, so it is
+drawn at four times the minimum area. What is left in samples 2 and 7 is the fine trim's shrink with
+common mode, which the design notes describe.
 
 Bench run times
 ---------------
 
-CPU time of one run at tt on one core, measured with ``/usr/bin/time`` around ``signoff sim`` while at
-most one other simulation shared the machine, against the budgets of the design review (D5). The
-converter benches were timed with the earlier wire estimates of the comparator, before its drawn wire
-loads were lumped in; the comp, trim, dac, bootstrap and gate times are from runs with the drawn loads.
+CPU time of one run at tt on one core, with the extracted core, measured with ``/usr/bin/time``
+around ``signoff sim`` while other simulations shared the machine, against the budgets of the design
+review (D5).
 
 .. list-table::
    :header-rows: 1
@@ -245,39 +244,33 @@ loads were lumped in; the comp, trim, dac, bootstrap and gate times are from run
      - CPU at tt
    * - comp
      - 1 min
-     - 11 s
+     - 13 s
    * - trim
      - 4 min
-     - 3.7 min
+     - 5.6 min (over)
    * - offset
      - 3 min
-     - 5.2 min
+     - 3.8 min (over)
    * - cal
      - 15 min
-     - 20.3 min
+     - 11.4 min
    * - dc
      - 10 min
-     - 19.7 min
+     - 8.3 min
    * - power
      - 10 min
-     - 14.9 min
+     - 8.8 min
    * - dac
      - (block bench)
-     - 3.3 min
+     - 3.4 min
    * - bootstrap
      - (block bench)
-     - 18 s
+     - 13 s
    * - gate
      - (block bench)
-     - 60 s
-   * - logic
-     - (Icarus)
-     - 10 s
+     - 77 s
 
-The whole sign-off of signoff/katsar.toml took 43 minutes of wall time on 8 cores in CI. With the
-comparator's extraction in place of its schematic, each converter run took about twice the CPU time
-(offset bench at tt 712 s against 313 s), which is why the converter benches simulate the schematic
-with lumped wire loads for now.
+The whole sign-off of signoff/katsar.toml took CIKATSARTIME of wall time on 8 cores in CI.
 
 Plots
 -----

@@ -445,9 +445,9 @@ Rows missed with the drawn core, attempts so far
       Latch pair mismatch against common mode).
 
    trim_fine_step and trim_overlap on the extracted core (at most 1.0 mV, at least 1 fine step):
-   with the balance capacitors at 1.85 µm the compact core's extraction gives 1.01, 0.89 and 1.11 mV
-   and an overlap of 1.37, 1.59 and 0.43 steps at tt, ss and ff (trim bench, runs outside the
-   sign-off). At 1.75 µm the lumped schematic met both rows at every corner (0.975, 0.84 and 1.00
+   with the balance capacitors at 1.85 µm the compact core's extraction gives 1.01, 0.89 and 1.14 mV
+   and an overlap of 1.32, 1.59 and 0.51 steps at tt, ss and ff (trim bench at trtol=0.2; at the
+   earlier reltol=1e-4 it gave 1.01, 0.89 and 1.11 mV). At 1.75 µm the lumped schematic met both rows at every corner (0.975, 0.84 and 1.00
    mV), but the extraction gave 1.075, 0.93 and 1.16 mV with an overlap of 0.83 at ff, so the length
    stays at 1.85 µm. These follow the three attempts at tt above (Fine step at tt, three attempts);
    the fine step must be made of current alone before it can track the coarse step.

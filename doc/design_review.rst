@@ -130,9 +130,9 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
      - Operating-point deck a corner: the 0.3 × 3 µm unit against a 1 × 0.35 µm coarse unit moves
        by −9.3 % from ss to ff (the old unit by +102 %). Trim bench rows trim_overlap and
        trim_fine_step at every corner; cal rows residual_offset and residual_offset_mismatch.
-       Both trim rows are met at every corner on the schematic with the drawn wire loads. On the
-       extraction of the compact core, run once at tt outside the sign-off, the largest fine step
-       is 1.11 mV, so the row is open for the extracted core.
+       The cal rows are met on the extracted core. Open: on the extraction the fine step reaches
+       1.01 mV at tt and 1.09 mV at ff_1v32_70c and the overlap at ff is 0.46 of a step, because
+       the fine step is partly the units' channel charge (see ``signoff/pending``).
    * - D2
      - serious
      - The trimmed offset moved with common mode over the mismatch run (−4.5 mV to 250 mV in one
@@ -141,9 +141,11 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        mismatch variants over 8 samples. Mend the larger of the comparator's own change and the
        trim's shrink.
      - Offset bench rows trimmed_offset_250mv and trimmed_offset_vcm at the corners, and their
-       _mismatch rows. Open: the mismatch rows are missed. The run separates two causes of
-       about equal size (the raw offset's change, about −0.42 times itself, and a trim shrink of
-       0.5 mV a fine step); neither is mended yet.
+       _mismatch rows. The latch pair, which passed a third of its threshold error to the input
+       at 0 V and an eighth at 250 mV, is now four times the minimum area, and the raw offset's
+       change to 250 mV fell from 1.44 to 0.75 mV rms. The vcm row is met over the mismatch run.
+       Open: the 250 mV row reads up to +1.41 mV in two of 8 samples on the extracted core, from
+       the fine trim's shrink with common mode.
    * - D3
      - serious
      - The top-plate parasitic was 1.49 to 1.82 units, so no dummy could be placed, and the DAC
@@ -152,19 +154,22 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        8 resized; the DAC bench loads its plate with the comparator and the bootstrap bench with
        the array.
      - DAC bench row dac_parasitic, bootstrap rows switch_settling and hold_droop, dac_settling,
-       power and dc. Open: on the comparator's schematic alone the row held at every corner
-       (0.921 to 1.085), but the drawn core adds about 38 fF of input wiring, and the row reads
-       1.67 to 1.98 units, see ``signoff/pending``.
+       power and dc. The compact core cut each input's wiring from 48.8 to 33 to 37 fF, and
+       power (1.95 µW), dc, settling and droop are met on the extracted core. Open:
+       dac_parasitic reads 1.51 to 1.79 units, see ``signoff/pending``.
    * - D4
      - serious
      - Mismatch sample 3 of the cal bench stopped in ngspice with every node NaN, and the trim
        bench restarted its search after such stops.
      - Find the first NaN in a short deck and fix it at its cause; drop the restart.
-     - Every mismatch sample of cal and offset gives a value; trim passes in one attempt. All
-       eight cal samples now give a value (sign-off run of 829d24a). Open: offset samples 6 and 7
-       stop with "timestep too small", and the cause was not found. A deck started at the stop from every saved node voltage runs
-       through, so the stop depends on the solver's history, and the trim bench still resumes
-       its search after a stop.
+     - Every mismatch sample of cal and offset gives a value; trim passes in one attempt.
+       The mechanism was read from ngspice's source and shown by runs: OSDI evaluates the PSP
+       devices at the last Newton iterate, and ngspice
+       retries a rejected step from that iterate, so one attempt that fails to converge at
+       reltol=1e-4 poisons every shorter retry. The benches now run at reltol=1e-3 with a small
+       trtol, every cal and offset sample gives a value, and the trim bench's restart is removed.
+       Open: the trim bench on the extracted core still stopped once at tt with trtol=0.1 and runs
+       through at 0.2, so the trigger is fragile rather than removed.
    * - D5
      - serious
      - cal took 25 CPU minutes a run, dc 12 and power 9, and CI 37 to 40 minutes before the
@@ -172,9 +177,10 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
      - cal keeps only the locked figures; the offset against common mode moves to the offset
        bench; trim measures only the trip points its rows use. Budgets: cal 15, dc 10, power 10,
        trim 4, offset 3 CPU minutes at tt.
-     - Timed runs in the datasheet; CI's duration in the closing note. Open: cal, dc, power and
-       offset are over their budgets, and the extracted core doubles the CPU time of a converter
-       run, so the converter benches simulate the schematic with lumped wire loads.
+     - Timed runs in the datasheet; CI's duration in the closing note. The cal bisections
+       start from the first check vote and bisect the residual inside ±3.2 mV, and each deck sets
+       the truncation error it needs. The converter benches now simulate the extracted core.
+       Open: see the datasheet's run times for the benches still over their budgets.
    * - D6
      - moderate
      - rst_n reaches the controller's flip-flops with no synchroniser.

@@ -23,35 +23,37 @@ is ±1.0 V differential from a 1.0 V reference, so one LSB is 1.95 mV.
 ## Results
 
 The comparator with its trim array is drawn in Magic (layout/comparator.tcl) and signed off through
-signoff/comparator.toml on its extraction: zero DRC errors, an LVS match of 121 devices and 27 ports,
-and a decision time of 19.89 ns at ss_1v08_0c. The converter figures come from the schematic, simulated
-with ngspice through `signoff sim signoff/katsar.toml BENCH --corner CORNER`, with the controller in
-d_cosim where the bench is the whole converter, and with the comparator carrying the wire loads that
-tools/wire_loads.py lumps from its extraction. The corners are tt, ss_1v08_0c (ss) and ff_1v32_70c
-(ff); mismatch runs have 8 fixed-seed samples at tt.
+signoff/comparator.toml on its extraction: zero DRC errors, an LVS match, and a decision time of 14.23 ns
+at ss_1v08_0c. The converter figures come from ngspice through `signoff sim signoff/katsar.toml BENCH
+--corner CORNER`, with the comparator simulated as its extracted core, the other blocks as their
+schematics, and the controller in d_cosim where the bench is the whole converter. The corners are tt,
+ss_1v08_0c (ss) and ff_1v32_70c (ff); mismatch runs have 8 fixed-seed samples at tt. The figures below
+are from the CI run that the datasheet names.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error, 8 inputs after calibration, typical | ±1 LSB | 1 LSB | dc, tt, schematic |
-| DC error, 8 inputs after calibration, every corner | ±2 LSB | 1 LSB (tt, ss), 2 LSB (ff) | dc, schematic |
-| Residual offset after calibration | ±1.5 mV | −0.53 (tt), −0.38 (ss), −0.78 mV (ff) | cal, schematic |
-| Residual offset, mismatch | ±1.5 mV | −0.68 to +0.88 mV | cal, samples, schematic |
-| Calibration time from reset | 256 clocks | 71 clocks at the corners, 22 to 71 with mismatch | cal, schematic |
-| Offset before trim | printed | −0.25 mV at the corners, −6.25 to +0.75 mV with mismatch | cal, schematic |
-| Trim range, each sign | ≥ 40 mV | 42.75 (ss), 52.40 (tt), 61.88 mV (ff) | trim, schematic |
-| Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 11.80 (tt), 19.89 (ss), 8.58 ns (ff) extracted; **21.38 ns at ss on the schematic estimate, missed** | comp, extracted and schematic |
-| Analog power at 100 kS/s, typical | ≤ 2 µW | **2.21 µW, missed** (vdd 0.85, vref 1.36) | power, tt, schematic |
+| DC error, 8 inputs after calibration, typical | ±1 LSB | 1 LSB | dc, tt, extracted |
+| DC error, 8 inputs after calibration, every corner | ±2 LSB | 1 LSB at each corner | dc, extracted |
+| Residual offset after calibration | ±1.5 mV | −0.93 (tt), −0.63 (ss), −0.33 mV (ff) | cal, extracted |
+| Residual offset, mismatch | ±1.5 mV | −0.93 to +0.68 mV | cal, samples, extracted |
+| Calibration time from reset | 256 clocks | 71 (tt, ss), 64 (ff); 50 to 64 with mismatch | cal, extracted |
+| Offset before trim | printed | −0.25 mV at the corners, −2.75 to +0.75 mV with mismatch | cal, extracted |
+| Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 10.53 (tt), 13.87 (ss), 8.38 ns (ff) | comp, extracted |
+| Analog power at 100 kS/s, typical | ≤ 2 µW | 1.95 µW (vdd 0.60, vref 1.35) | power, tt, extracted |
+| Top-plate parasitic plus dummy | 1 ± 0.1 unit | **1.63 (tt), 1.51 (ss), 1.79 (ff), missed** | dac, extracted |
+| Trimmed offset change to 250 mV, mismatch | ±1 mV | **−0.34 to +1.41 mV, two samples outside** | offset, samples, extracted |
+| Largest fine step, fine overlap | ≤ 1.0 mV, ≥ 1 step | **missed at ff (and the step at tt), see the datasheet** | trim, extracted |
 | Controller bench: failures, saturation misses, unknown outputs | 0 | 0, 0, 0 | logic |
 | SNDR near Nyquist, from the model | ≥ 55 dB | not built yet | model |
 | Model against transistors, residual offset | ≤ 0.6 mV | not built yet | agree |
 | Controller flow: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built yet | flow |
 
-Open items, with their reasons, are in `signoff/pending`. The drawn core's wiring is what the open
-rows have in common: its input trunks leave the top-plate parasitic near two units against one, its
-tail and trim nodes raise the comparator energy past the power limit, and the lumped estimate of that
-wiring makes the schematic slower than the extracted core at ss. The trimmed offset also moves with
-common mode by up to 1.66 mV to 250 mV over the mismatch run, against ±1 mV, and two offset-bench
-samples stop in ngspice. The model, the agree bench and the controller's flow are not built yet.
+Open items, with their reasons, are in `signoff/pending`. The top-plate parasitic is about 1.5 units,
+from the comparator's input wiring and its pair and trim gates, and only a parasitic that shrinks (trim
+gates that leave the inputs when disabled) can meet the row within the power limit. The fine trim step
+is partly made of the units' channel charge, so on the extraction it does not track the coarse step
+from ss to ff, and it also shrinks with common mode, which moves the trimmed offset in two mismatch
+samples. The model, the agree bench and the controller's flow are not built yet.
 
 ## Running it
 
