@@ -28,7 +28,7 @@ at ss_1v08_0c. The converter figures come from ngspice through `signoff sim sign
 --corner CORNER`, with the comparator simulated as its extracted core, the other blocks as their
 schematics, and the controller in d_cosim where the bench is the whole converter. The corners are tt,
 ss_1v08_0c (ss) and ff_1v32_70c (ff); mismatch runs have 8 fixed-seed samples at tt. The figures below
-are from the CI run that the datasheet names.
+are from the CI run on commit 28ee2f2.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
