@@ -54,10 +54,8 @@ module trim_search (
         dac = code[15:0];
         // The bridges report a level between their thresholds as unknown, so
         // wait on levels rather than on edges. An output still between them at
-        // the read is a decision that resolved just as the clock fell, so its
-        // input lies within microvolts of the trip point. Taking it as 0 keeps
-        // the bisection inside its resolution; an output that never resolves
-        // leaves the code unbracketed, which fails.
+        // the read is taken as 0 so that the search can go on, and counted:
+        // any such decision withholds the figures.
         wait (tick === 1'b1);
         wait (tick === 1'b0);
         if (decision !== 1'b0 && decision !== 1'b1) begin
@@ -254,7 +252,7 @@ module trim_search (
 
         $display("trim search used %0d decisions, %0d codes failed, %0d decisions unresolved at the read",
                  decisions, failures, unresolved);
-        if (failures == 0) figures();
+        if (failures == 0 && unresolved == 0) figures();
 
         // let the last lines out before the deck stops
         repeat (3) begin

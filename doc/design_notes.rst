@@ -192,8 +192,10 @@ Weak inversion against decision time
 
 Trim decision read as unknown
    With the new tolerances one trim decision at ss_1v08_0c, its input within microvolts of the trip
-   point, resolved just as the clock fell, and the search refused to print its figures. Such a
-   decision is now taken as 0 and counted as unresolved; an output that never resolves still fails.
+   point, resolved just as the clock fell, and the search refused to print its figures. The search
+   takes such a decision as 0 and goes on, and any unresolved decision still withholds the figures.
+   The trim deck's trtol of 0.2 gave none at any corner on the extracted core (CI run on commit
+   28ee2f2).
 
 Check raised right after cal_done
    When the cal bench raised check in the clock after cal_done, the last vote of the search became a
@@ -364,8 +366,11 @@ Converter benches on the extracted core
    With the comparator's extraction in the converter benches, each run took about twice the CPU
    time of the schematic (offset bench at tt 712 s against 313 s, comp 20 s against 11 s), which
    would have taken CI past its time limit with eleven cal runs. The converter benches therefore
-   simulate the comparator's schematic with lumped wire loads that tools/wire_loads.py reads from
-   the extraction, and the extracted core is simulated in signoff/comparator.toml only.
+   simulated the comparator's schematic with wire loads lumped from the extraction, and the
+   extracted core was simulated in signoff/comparator.toml only. On the compact core the
+   extraction costs little (cal at tt 983 s extracted against 1067 s lumped, offset about 1.15
+   times, trim about twice), so the converter benches now simulate the extraction and the lumped
+   loads and their script are gone.
 
 Lumped wire loads against the extracted core
    Lumping every net's extracted wiring whole to ground made the comparator's schematic much slower

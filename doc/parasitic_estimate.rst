@@ -90,9 +90,13 @@ With the drawn comparator
 The figures above were measured with the comparator's schematic, before its layout existed. The
 drawn core (layout/comparator.tcl) runs each input over every trim row, because every trim device
 is split over both halves of the common centroid, and its extraction carries about 38 fF of wiring
-on each input once coupling between signal nets is counted half on each net (tools/wire_loads.py).
+on each input once coupling between signal nets is counted half on each net.
 With that wiring lumped into the comparator's schematic, the DAC testbench reads 1.81 units at tt,
 1.67 at ss_1v08_0c and 1.98 at ff_1v32_70c (sign-off run of signoff/katsar.toml on commit 05b1bf0),
 so no dummy can bring the plate back to 512 units. The input trunks of the core, or the trim gate
 area on the inputs, must shrink before the dummy is sized again. The array itself is not drawn yet,
 so its strips and run stay estimates.
+
+The compact core that replaced it cuts each input's wiring to 33 to 37 fF (extracted). With the
+converter benches on that extraction, the DAC testbench reads 1.63 units at tt, 1.51 at ss_1v08_0c
+and 1.79 at ff_1v32_70c (CI run on commit 28ee2f2), still beyond what a dummy can correct.
