@@ -82,6 +82,12 @@ set status [catch {exec tclsh [file join $root tests test_logic.tcl] 2>@1} outpu
 puts $output
 result "logic bench script" [expr {$status == 0}] "see the output above"
 
+# SNDR measurement: known tones and records that must fail
+puts "running the SNDR measurement tests"
+set status [catch {exec tclsh [file join $root tests test_sndr.tcl] 2>@1} output]
+puts $output
+result "SNDR measurement" [expr {$status == 0}] "see the output above"
+
 if {$failed} {
     puts "$failed test(s) failed"
     exit 1
