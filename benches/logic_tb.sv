@@ -12,6 +12,12 @@ module logic_tb;
     localparam int  CLOCK_LIMIT = 256;
     localparam int  WAIT_LIMIT  = 320;
 
+    // Reset is released 100 ns into the high phase unless a case sets
+    // another time, and the first vote period follows the third falling
+    // edge after rst_n rises
+    localparam real RELEASE_NS    = PERIOD / 2.0 + 100.0;
+    localparam int  RELEASE_EDGES = 3;
+
     // Trim tables
     localparam int  NOMINAL     = 0;
     localparam int  COMPRESSIVE = 1;
@@ -59,6 +65,7 @@ module logic_tb;
     int    case_errors  = 0;
     bit    monitor_on   = 1'b0;
     bit    hold_code_zero = 1'b0;
+    real   release_ns     = RELEASE_NS;
     int    seed         = 1;
 
     // Results
@@ -463,11 +470,49 @@ module logic_tb;
         prev_cal_sat   = cal_sat;
     endtask
 
+    // The sequencer's own reset pin marks reset. It is read as the edge
+    // arrives too, so that the edge that releases it is not taken for the
+    // start of a vote.
     always @(negedge clk_conv) begin
+        bit held;
+        held = !dut.sequencer.rst_n;
         #1;
-        if (!rst_n) reset_monitor();
-        else if (monitor_on) check_edge();
+        if (held || !dut.sequencer.rst_n) begin
+            reset_monitor();
+            if (rst_n && monitor_on && (!track || comp_en || sample_en || dac_p != 0 || dac_n != 0 ||
+                                        trim_code != 0 || data != 0 || valid || cal_done ||
+                                        cal_sat || check_sign || check_valid))
+                fail("outputs left their reset values before the controller left reset");
+        end else if (monitor_on) begin
+            check_edge();
+        end
     end
+
+    // Reset release at every register of the controller. A block may leave
+    // reset only clear of the recovery and removal window of a falling edge,
+    // or from a register clocked by that edge, after rst_n rose before it.
+    // The window is wider than the kit's recovery time of a reset flip-flop.
+    localparam real RECOVERY_NS = 1.0;
+    real port_release_time = -1.0e9;
+    real block_release_time[5];
+
+    task automatic check_release(input int index, input string block);
+        real phase;
+        real distance;
+        bit  from_edge;
+        block_release_time[index] = $realtime;
+        phase     = $realtime - PERIOD * $floor($realtime / PERIOD);
+        distance  = phase < PERIOD - phase ? phase : PERIOD - phase;
+        from_edge = distance < 1.0e-6 && port_release_time < $realtime - 1.0e-6;
+        if (monitor_on && distance < RECOVERY_NS && !from_edge)
+            fail($sformatf("%s leaves reset %.3f ns from a falling edge of clk_conv", block, distance));
+    endtask
+
+    always @(posedge dut.sequencer.rst_n)           check_release(0, "sequencer");
+    always @(posedge dut.search.rst_n)              check_release(1, "search");
+    always @(posedge dut.sar.rst_n)                 check_release(2, "SAR register");
+    always @(posedge dut.sample_synchroniser.rst_n) check_release(3, "sample synchroniser");
+    always @(posedge dut.check_synchroniser.rst_n)  check_release(4, "check synchroniser");
 
     // One case: reset, search, conversions, and optionally a check
     task automatic run_case(input string name, input int kind, input real offset, input int phase,
@@ -480,6 +525,7 @@ module logic_tb;
         int  fine;
         bit  legal;
         int  earlier_count;
+        int  edges;
         real residual;
         real step;
 
@@ -490,13 +536,29 @@ module logic_tb;
         flips_on    = flips;
         beyond      = offset > code_trim(7, 7) || offset < code_trim(-7, -7);
 
-        // Reset and release in the high phase
+        // Reset, then release at the case's time after a falling edge
         rst_n = 1'b0;
         check = check_at_reset;
         repeat (2) @(negedge clk_conv);
         sample_phase = phase;
-        @(posedge clk_conv);
-        #100 rst_n = 1'b1;
+        if (release_ns > 0.0) #(release_ns);
+        port_release_time = $realtime;
+        rst_n = 1'b1;
+
+        // Count the falling edges up to the first vote period
+        edges = 0;
+        while (track && edges < 6) begin
+            @(negedge clk_conv);
+            #2;
+            edges++;
+        end
+        if (edges != RELEASE_EDGES && !(edges == RELEASE_EDGES - 1 && release_ns == 0.0))
+            fail($sformatf("first vote %0d falling edges after the release", edges));
+        if (block_release_time[1] != block_release_time[0] ||
+            block_release_time[2] != block_release_time[0] ||
+            block_release_time[3] != block_release_time[0] ||
+            block_release_time[4] != block_release_time[0])
+            fail("the blocks of the controller left reset apart");
 
         // Hold check from reset for four votes
         if (check_at_reset) begin
@@ -518,8 +580,8 @@ module logic_tb;
             hold_code_zero = 1'b0;
         end
 
-        // Wait for the search
-        clocks = 0;
+        // Wait for the search, counting from the release
+        clocks = check_at_reset ? 0 : edges;
         while (!(cal_done || cal_sat) && clocks < WAIT_LIMIT) begin
             @(negedge clk_conv);
             clocks++;
@@ -738,6 +800,8 @@ module logic_tb;
         logic [15:0] unknown;
         int          run;
         int          failed;
+        real         releases[$];
+        real         release_offsets[4] = '{3.3, -17.45, 31.0, -60.0};
 
         // Reset test: asynchronous reset with no clock edge, then after release
         #10 rst_n = 1'b0;
@@ -781,6 +845,20 @@ module logic_tb;
         end
         high_slots = HIGH_SLOTS;
         end_group("long sample clock high time", run, failed);
+
+        // Release reset across one period of clk_conv, at both edges and half
+        // a nanosecond either side of the falling edge
+        start_group("reset release sweep", run, failed);
+        releases = '{0.0, 0.5, PERIOD / 2.0, PERIOD - 0.5};
+        for (int n = 1; n < 25; n++) releases.push_back(25.0 * n);
+        foreach (releases[i]) begin
+            release_ns = releases[i];
+            run_case($sformatf("reset released %.1f ns after a falling edge", release_ns),
+                     i % 2 ? COMPRESSIVE : NOMINAL, release_offsets[i % 4], i % SLOTS,
+                     i % 5 == 0, i % 3 == 0 ? 1 : 0, 1'b0);
+        end
+        release_ns = RELEASE_NS;
+        end_group("reset release sweep", run, failed);
 
         if (cal_phases != 16'hffff) begin
             $display("FAIL hand-over coverage: calibration hand-over missed phases %016b", ~cal_phases);

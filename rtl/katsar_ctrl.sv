@@ -25,6 +25,7 @@ module katsar_ctrl (
     output logic       check_valid
 );
 
+    logic       rst_sync_n;
     logic       sample_sync;
     logic       check_sync;
     logic       voting;
@@ -38,24 +39,32 @@ module katsar_ctrl (
     logic       fine_negative;
     logic [2:0] fine_magnitude;
 
+    // Release reset through two falling edges
+    katsar_sync reset_synchroniser (
+        .clk     (clk_conv),
+        .rst_n   (rst_n),
+        .async_in(1'b1),
+        .sync_out(rst_sync_n)
+    );
+
     // Synchronise the asynchronous inputs
     katsar_sync sample_synchroniser (
         .clk     (clk_conv),
-        .rst_n   (rst_n),
+        .rst_n   (rst_sync_n),
         .async_in(clk_sample),
         .sync_out(sample_sync)
     );
 
     katsar_sync check_synchroniser (
         .clk     (clk_conv),
-        .rst_n   (rst_n),
+        .rst_n   (rst_sync_n),
         .async_in(check),
         .sync_out(check_sync)
     );
 
     katsar_sequencer sequencer (
         .clk             (clk_conv),
-        .rst_n           (rst_n),
+        .rst_n           (rst_sync_n),
         .dec             (dec),
         .check_sync      (check_sync),
         .sample_sync     (sample_sync),
@@ -75,7 +84,7 @@ module katsar_ctrl (
 
     katsar_search search (
         .clk             (clk_conv),
-        .rst_n           (rst_n),
+        .rst_n           (rst_sync_n),
         .vote_strobe     (search_strobe),
         .vote            (vote),
         .finishing       (search_finishing),
@@ -89,7 +98,7 @@ module katsar_ctrl (
 
     katsar_sar sar (
         .clk       (clk_conv),
-        .rst_n     (rst_n),
+        .rst_n     (rst_sync_n),
         .dec       (dec),
         .voting    (voting),
         .converting(converting),
