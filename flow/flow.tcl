@@ -14,7 +14,7 @@ if {[info exists env(FLOW_HOME)] && $env(FLOW_HOME) ne ""} {
 set corners {slow fast}
 set threads 2
 
-# CPU seconds of the finished child processes
+# Return the CPU seconds of the finished child processes
 proc child_cpu {} {
     set handle [open /proc/self/stat r]
     set stat [read $handle]
@@ -70,7 +70,7 @@ if {[catch {open $figures_path r} handle]} {
     stop "no figures from the final report: $figures_path"
 }
 while {[gets $handle line] >= 0} {
-    if {[llength $line] == 2 && [string is double -strict [lindex $line 1]]} {
+    if {[llength $line] == 2 && [regexp {^-?\d+(\.\d*)?([eE][-+]?\d+)?$} [lindex $line 1]]} {
         dict set figure {*}$line
     }
 }
@@ -117,7 +117,7 @@ foreach kind {setup_slack_ns hold_slack_ns recovery_slack_ns removal_slack_ns} {
     puts [format "%s = %.3f" $kind $worst]
 }
 
-# Power at the fast corner, the higher of the two
+# Print the power at the fast corner, the higher of the two, and the size
 puts "power at the fast corner (1.32 V, -40 C), OpenSTA's default activity"
 puts [format "power_uw = %.2f" [dict get $figure power_uw_fast]]
 puts "cells = [dict get $figure cells]"
