@@ -12,7 +12,7 @@ export VERILOG_FILES      = $(filter-out %/katsar_cosim.sv,$(wildcard $(PROJECT_
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
-# Repair at both corners
+# Repair at both corners, hold to a 0.1 ns margin
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
@@ -24,12 +24,12 @@ export PLACE_DENSITY    = 0.60
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells left out of the fill
+# Fill cells without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Figures at both corners after the final report
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl
 
-# Tracks on the cell grid, and a third of each layer kept back in global routing
+# Tracks on the cell grid, and 30 % of each layer held back in global routing
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -27,6 +27,6 @@ set_input_delay -clock clk_conv -min 0 $async_inputs
 
 # Outputs change at a falling edge and drive kit cells on the analog side.
 # The DAC takes up to 300 ns of the 312 ns low phase to settle before the next
-# rising edge, so every output must arrive within 12 ns of the falling edge.
+# rising edge, so every output must arrive within 12.5 ns of the falling edge.
 set_output_delay -clock clk_conv -max 300 [all_outputs]
 set_output_delay -clock clk_conv -min 0 [all_outputs]

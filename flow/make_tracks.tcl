@@ -1,8 +1,7 @@
 # Routing tracks on the cell grid
 
-# Place Metal1 to Metal5 tracks on the 0.48 um site pitch and the 0.42 um
-# row grid, where the cell pins lie. The platform's own tracks miss that grid,
-# and the router then spends most of its time on off-grid pin access.
+# Place the Metal1 to Metal5 tracks on the 0.48 um site pitch and the 0.42 um
+# row grid, where the cell pins lie. The platform's own tracks miss that grid.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
