@@ -30,6 +30,5 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # Figures at both corners after the final report
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl
 
-# Tracks on the cell grid, and 30 % of each layer held back in global routing
-export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
-export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+# Routing tracks on the cell grid
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

@@ -1,6 +1,0 @@
-# Global routing layers
-
-# Hold back 30 % of each layer's capacity, not the platform's 5 %, so that
-# the global routes spread out and leave the detailed router room.
-set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
-set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
