@@ -82,6 +82,12 @@ set status [catch {exec tclsh [file join $root tests test_logic.tcl] 2>@1} outpu
 puts $output
 result "logic bench script" [expr {$status == 0}] "see the output above"
 
+# Flow script against a stand-in flow: worst picks, missing and garbled reports
+puts "running the flow script tests"
+set status [catch {exec tclsh [file join $root tests test_flow.tcl] 2>@1} output]
+puts $output
+result "flow script" [expr {$status == 0}] "see the output above"
+
 # SNDR measurement: known tones and records that must fail
 puts "running the SNDR measurement tests"
 set status [catch {exec tclsh [file join $root tests test_sndr.tcl] 2>@1} output]
