@@ -44,6 +44,22 @@ Simulation time of the whole converter
    both top plates, which brought a 4 µs stretch from 38 s to 11 s with reltol kept at 1e-4. Matrix
    load (device evaluation) is the rest, about 2 ms an iteration for some 350 transistors.
 
+Reset release
+   The controller's registers took rst_n directly, so a release near a falling edge of clk_conv
+   could let the sequencer, the search and the SAR register leave reset on different edges. The
+   logic bench now flags any register whose reset rises within 1 ns of a falling edge that did not
+   release it, and on the unsynchronised controller it caught releases 0, 0.5 and 624.5 ns after a
+   falling edge. rst_n now asserts at once and is released through two flip-flops on the falling
+   edge, and every other register takes the synchronised reset. The controller starts two periods
+   later, so done_clocks reads 2 higher in the cal and offset benches.
+
+Detailed routing time of the controller
+   On the platform's own routing tracks, which miss the cells' 0.48 × 0.42 µm grid, the detailed
+   router needed 27 iterations (353 s of a 468 s flow) to clear two Metal3 spacing violations
+   between VDD and output pins. With Metal1 to Metal5 tracks on the cell grid it settles in 4
+   iterations, and the whole flow takes about 200 s of CPU time (flow bench). A wider layer
+   adjustment of the global router made no difference on its own and was left out.
+
 Sampling switch, DAC and clock gate
 -----------------------------------
 

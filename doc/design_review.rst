@@ -183,10 +183,15 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        Open: see the datasheet's run times for the benches still over their budgets.
    * - D6
      - moderate
-     - rst_n reaches the controller's flip-flops with no synchroniser.
-     - Asynchronous assertion, release through two flip-flops on clk_conv.
-     - Open: belongs to the controller work that follows, with a logic bench case releasing reset
-       at each phase of clk_conv.
+     - rst_n reached every flip-flop with no synchroniser, so a release close to a falling edge of
+       clk_conv could leave the search and the sequencer a clock apart.
+     - rst_n asserts at once and is released through two flip-flops on the falling edge of
+       clk_conv; every other register of the controller takes the synchronised reset.
+     - Logic bench group "reset release sweep": 28 releases across one clk_conv period, at both
+       edges and 0.5 ns after the falling edge, with a check that no register leaves reset within
+       1 ns of a falling edge that did not release it (0 failures; the unsynchronised controller
+       failed 3 of them). The flow's recovery and removal checks on all 68 reset pins: worst
+       recovery slack 302.5 ns, worst removal slack 0.198 ns (flow bench, fast corner).
    * - D7
      - serious
      - The planted circuit fault lengthened the comparator tail in its schematic, which is no
@@ -197,5 +202,12 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
    * - D8
      - moderate
      - Nothing measures how linear the sampling is at a near-Nyquist tone.
-     - A sampling bench printing the SNDR of the held samples as a project row.
-     - Open: belongs to the model work that follows.
+     - A sampling bench: both switches sample a coherent 48.4 kHz tone at −1 dBFS through 1 kΩ
+       onto their arrays with the comparator on the top plates, and the SNDR of the held
+       differential samples is a project row (≥ 70 dB).
+     - Row sampling_sndr at every corner: 98.2 dB at tt, 96.7 dB at ss_1v08_0c and 76.5 dB at
+       ff_1v32_70c (``signoff sim`` of the sampling bench, schematic switches and arrays, extracted
+       comparator). The third harmonic dominates at ff_1v32_70c (−76.6 dBc), and it is the same
+       whether the held value is read 60 ns or 6.5 µs after the edge, so it is made while sampling,
+       not by leakage. It lies 14 dB below the quantisation noise of an ideal 10-bit converter, so
+       the model leaves the sampling distortion out.
