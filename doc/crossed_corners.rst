@@ -18,11 +18,11 @@ ff_1v32_70c_capwcs     ff       1.32 V  70 °C   bcs, MIM wcs
 =====================  =======  ======  ======  =========================
 
 The benches are comp (comparator), dac (DAC half with the comparator on its top plate), bootstrap
-(sampling switch into the array) and gate (clock gate). Every figure is from the schematic, with the
-first drawn core's wire loads lumped from its extraction, from one ``make crossed`` run on commit
-05b1bf0. The core has since been redrawn more compactly and the converter benches now simulate its
-extraction; ``make crossed`` has not been run again on it, so these figures describe the earlier
-core.
+(sampling switch into the array), gate (clock gate) and sampling (both switches on their arrays, a
+near-Nyquist tone). In every run the comparator is its drawn compact core, extracted with capacitance
+only, and the other blocks are their schematics. Every figure is from one ``make crossed`` run with
+``CROSSED_BENCHES="comp dac bootstrap gate sampling"`` on commit 65ed64f, whose circuits are those
+of the later commits.
 
 Results
 -------
@@ -35,56 +35,60 @@ Results
      - Parasitic plus dummy, slowest bit (dac)
      - τ, droop, device margin (bootstrap)
      - Gate errors
+     - Sampling SNDR
    * - ff_1v08_70c
-     - 14.22, 15.07 ns
-     - **2.02 units**, 79.6 ns
+     - 11.73, 12.41 ns
+     - **1.83 units**, 80.4 ns
      - 58.0 ns, 0.355 mV, 0.037 V
      - 0
+     - 72.9 dB
    * - ss_1v32_0c
-     - 12.51, 11.13 ns
-     - **1.64 units**, 124.5 ns
+     - 9.27, 9.14 ns
+     - **1.48 units**, 124.5 ns
      - 60.8 ns, 0.00005 mV, 0.044 V
      - 0
+     - 117.9 dB
    * - sf_1v20_27c
-     - 13.47, 12.64 ns
-     - **1.81 units**, 94.8 ns
+     - 10.66, 10.31 ns
+     - **1.64 units**, 95.4 ns
      - 59.2 ns, 0.0018 mV, 0.037 V
      - 0
+     - 107.6 dB
    * - fs_1v20_27c
-     - 13.83, 13.86 ns
-     - **1.81 units**, 106.5 ns
+     - 10.40, 11.33 ns
+     - **1.63 units**, 106.9 ns
      - 57.0 ns, 0.021 mV, 0.031 V
      - 0
+     - 91.0 dB
    * - ss_1v08_0c_capbcs
-     - **21.38 ns**, 24.03 ns
-     - **2.00 units**, 118.3 ns
+     - 13.87, 19.94 ns
+     - **1.81 units**, 118.8 ns
      - 69.3 ns, 0.0001 mV, 0.020 V
      - 0
+     - 93.9 dB
    * - ff_1v32_70c_capwcs
-     - 10.93, 9.53 ns
-     - **1.65 units**, 88.7 ns
+     - 8.38, 7.81 ns
+     - **1.49 units**, 89.4 ns
      - 57.4 ns, 0.292 mV, 0.058 V
      - 0
+     - 76.8 dB
 
 Limits: decision time ≤ 20 ns at 0 V and ≤ 150 ns at vcm, parasitic plus dummy 1 ± 0.1 unit, DAC
-settling ≤ 300 ns, τ ≤ 100 ns, droop ≤ 0.5 mV, device margin ≥ 0 V, no gate error.
+settling ≤ 300 ns, τ ≤ 100 ns, droop ≤ 0.5 mV, device margin ≥ 0 V, no gate error, sampling SNDR
+≥ 70 dB.
 
 What failed
 -----------
 
-The top-plate parasitic misses at every crossed corner, as it does at the locked corners, because the
-drawn comparator's input wiring is carried as a wire load (see ``signoff/pending``). The locked
-corners read 1.67 units at ss_1v08_0c and 1.98 at ff_1v32_70c (sign-off run of 05b1bf0). Crossing
-the MIM corner reverses that order, 2.00 units at ss_1v08_0c_capbcs and 1.65 at ff_1v32_70c_capwcs,
-because the parasitic in units follows the unit capacitor more than the transistors, and
-ff_1v08_70c reads the highest, 2.02 units. A dummy sized for the locked corners alone would miss
-these crossings.
+The top-plate parasitic misses at every crossed corner, as it does at the locked corners, where it
+reads 1.63, 1.51 and 1.79 units (see ``signoff/pending``). The parasitic in units follows the unit
+capacitor more than the transistors: crossing the MIM corner moves ss_1v08_0c from 1.51 to 1.81 units
+and ff_1v32_70c from 1.79 to 1.49. A dummy sized for the locked corners alone would therefore miss
+these crossings, and a fix has to hold from 1.48 to 1.83 times the present parasitic.
 
-The decision time at ss_1v08_0c_capbcs misses on the schematic estimate (21.38 ns), exactly as at the
-locked ss_1v08_0c corner, since the MIM corner does not reach the comparator. The extracted core
-decides in 19.89 ns there (signoff/comparator.toml).
-
-No crossing failed where the locked corners pass: switch settling, droop, device voltage, DAC settling,
-the clock gate and the comparator at the other crossings all hold, and ff at 1.08 V is the slowest of
-the fast crossings at 14.22 ns. These crossings are not rows of the sign-off, because the failures
-they show are those of the locked corners.
+Nothing else failed. The extracted core decides within 14 ns at 0 V everywhere, and ss at 1.32 V is
+faster than tt. The sampling SNDR is lowest with fast transistors at low supply and heat (72.9 dB at
+ff_1v08_70c), 2.9 dB inside its row; its cause was not looked into beyond the locked ff corner (see
+the design review, D8). These
+crossings are not rows of the sign-off, because the only failure they show is that of the locked
+corners.

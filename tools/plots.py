@@ -1,48 +1,55 @@
-"""Datasheet plots from bench logs.
+"""Datasheet plots from a sign-off run.
 
-Generates doc/trim_table.png from the trim bench's logs at the three corners and doc/dc_codes.png
-from a dc bench log.
-Usage: python3 tools/plots.py TRIM_LOG_TT TRIM_LOG_SS TRIM_LOG_FF DC_LOG LABEL
+Reads the figures (spec/values.csv) and bench logs that `signoff run` leaves in its folder and
+writes the datasheet's PNG plots into doc/.
+Usage: python3 tools/plots.py SIGNOFF_FOLDER LABEL
 """
+import csv
+import math
 import re
 import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-
-def trim_levels(path):
-    levels = {}
-    pattern = re.compile(r"^table coarse (-?\d+) fine (-?\d+) trip (-?[\d.]+) mV", re.M)
-    with open(path, errors="replace") as log:
-        for match in pattern.finditer(log.read()):
-            levels[(int(match[1]), int(match[2]))] = float(match[3])
-    if not levels:
-        raise SystemExit(f"{path}: no trim table lines")
-    return levels
+CORNERS = ("tt", "ss_1v08_0c", "ff_1v32_70c")
+COLOURS = ("tab:blue", "tab:orange", "tab:green")
 
 
-def dc_codes(path):
-    codes = {}
-    with open(path, errors="replace") as log:
-        for match in re.finditer(r"^code_(\d+) = (\d+)", log.read(), re.M):
-            codes[int(match[1])] = int(match[2])
-    if len(codes) != 8:
-        raise SystemExit(f"{path}: expected 8 codes, found {len(codes)}")
-    return codes
+def read_log(path):
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing")
+    return path.read_text(errors="replace")
 
 
-def main():
-    if len(sys.argv) != 6:
-        raise SystemExit(__doc__)
-    trim_logs = dict(zip(("tt", "ss_1v08_0c", "ff_1v32_70c"), sys.argv[1:4]))
-    dc_log, label = sys.argv[4:6]
+def figures(folder):
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            values[(row["row"], row["where"])] = float(row["value"])
+    return values
 
-    # trim levels against coarse code, fine at its two ends, each corner
+
+def printed(text, name, path):
+    match = re.search(rf"^{name} = (-?[\d.eE+-]+)", text, re.M)
+    if not match:
+        raise SystemExit(f"{path}: no {name}")
+    return float(match[1])
+
+
+def trim_table(folder, label):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for (corner, path), colour in zip(trim_logs.items(), ("tab:blue", "tab:orange", "tab:green")):
-        levels = trim_levels(path)
+    pattern = re.compile(r"^table coarse (-?\d+) fine (-?\d+) trip (-?[\d.]+) mV", re.M)
+    for corner, colour in zip(CORNERS, COLOURS):
+        path = folder / "spec" / "trim" / corner / "command.log"
+        levels = {(int(m[1]), int(m[2])): float(m[3]) for m in pattern.finditer(read_log(path))}
+        if not levels:
+            raise SystemExit(f"{path}: no trim table lines")
         for fine, style in ((-7, ":"), (7, "--")):
             points = sorted((c, t) for (c, f), t in levels.items() if f == fine)
             axes.plot(*zip(*points), style, color=colour, marker=".", label=f"{corner}, fine {fine:+d}")
@@ -54,19 +61,78 @@ def main():
     figure.tight_layout()
     figure.savefig("doc/trim_table.png")
 
-    # code error of the eight DC inputs
-    codes = dc_codes(dc_log)
+
+def residual(values, label):
+    cases = [(corner, corner, "offset_before_trim", "residual_offset") for corner in CORNERS]
+    cases += [(f"sample {n}", f"tt sample {n}", "offset_before_trim_mismatch",
+               "residual_offset_mismatch") for n in range(1, 9)]
+    names, raw, trimmed = [], [], []
+    for name, where, raw_row, residual_row in cases:
+        if (raw_row, where) not in values or (residual_row, where) not in values:
+            raise SystemExit(f"values.csv: no {raw_row} or {residual_row} at {where}")
+        names.append(name)
+        raw.append(values[(raw_row, where)])
+        trimmed.append(values[(residual_row, where)])
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot(names, raw, "o", color="tab:grey", label="before trim")
+    axes.plot(names, trimmed, "s", color="tab:blue", label="after calibration")
+    for limit in (-1.5, 1.5):
+        axes.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8)
+    axes.set_ylabel("comparator offset (mV)")
+    axes.set_title(f"Offset at 0 V common mode, corners and tt mismatch, {label}", fontsize=9)
+    axes.tick_params(axis="x", labelsize=7, rotation=45)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig("doc/residual_offset.png")
+
+
+def dc_codes(folder, label):
+    path = folder / "spec" / "dc" / "tt" / "run.log"
+    codes = {int(m[1]): int(m[2]) for m in re.finditer(r"^code_(\d+) = (\d+)", read_log(path), re.M)}
+    if len(codes) != 8:
+        raise SystemExit(f"{path}: expected 8 codes, found {len(codes)}")
     figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
     expected = sorted(codes)
     axes.bar([str(code) for code in expected], [codes[code] - code for code in expected])
-    axes.axhline(1, color="grey", linestyle="--", linewidth=0.8)
-    axes.axhline(-1, color="grey", linestyle="--", linewidth=0.8)
+    for limit in (-1, 1):
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("expected code (bin centre input)")
     axes.set_ylabel("code error (LSB)")
     axes.set_ylim(-2.5, 2.5)
-    axes.set_title(f"DC inputs after calibration, {label}")
+    axes.set_title(f"DC inputs after calibration, tt, {label}")
     figure.tight_layout()
     figure.savefig("doc/dc_codes.png")
+
+
+def power(folder, label):
+    path = folder / "spec" / "power" / "tt" / "run.log"
+    text = read_log(path)
+    parts = {"vdd (comparator, switches, drivers, clock cells)": printed(text, "vdd_uw", path),
+             "vref (DAC reference charge)": printed(text, "vref_uw", path)}
+    figure, axes = plt.subplots(figsize=(6, 2.5), dpi=100)
+    left = 0.0
+    for (name, value), colour in zip(parts.items(), COLOURS):
+        axes.barh([0], [value], left=left, color=colour, label=f"{name}: {value:.2f} µW")
+        left += value
+    axes.axvline(2.0, color="tab:red", linestyle="--", linewidth=0.8, label="limit 2 µW")
+    axes.set_yticks([])
+    axes.set_xlabel("analog power at 100 kS/s (µW)")
+    axes.set_title(f"Analog power, tt, {label}", fontsize=9)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0, -0.45))
+    figure.tight_layout()
+    figure.savefig("doc/power.png")
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    folder, label = Path(sys.argv[1]), sys.argv[2]
+    values = figures(folder)
+    trim_table(folder, label)
+    residual(values, label)
+    dc_codes(folder, label)
+    power(folder, label)
 
 
 if __name__ == "__main__":
