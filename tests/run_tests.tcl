@@ -88,6 +88,12 @@ set status [catch {exec tclsh [file join $root tests test_sndr.tcl] 2>@1} output
 puts $output
 result "SNDR measurement" [expr {$status == 0}] "see the output above"
 
+# Real-number model: known calibrations, SNDR figures and parameter files that must fail
+puts "running the model tests"
+set status [catch {exec tclsh [file join $root tests test_model.tcl] 2>@1} output]
+puts $output
+result "real-number model" [expr {$status == 0}] "see the output above"
+
 if {$failed} {
     puts "$failed test(s) failed"
     exit 1
