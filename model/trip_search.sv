@@ -21,7 +21,7 @@ module trip_search (
     wire decision = sense[0];
 
     real lsb_mv = 0.004;
-    real resolution_mv = 0.05;
+    real resolution_mv = 0.05;  // offsets and the reference code; trim levels to 0.1 mV
     integer decision_limit = 400;
 
     // trip points in mV at the common mode in use, indexed [coarse + 7][fine + 7]
@@ -63,7 +63,8 @@ module trip_search (
     endtask
 
     // Bracket the trip point from a prediction, first step as given, then bisect
-    task automatic search(input real predicted, input real first_step, output real found, output bit ok);
+    task automatic search(input real predicted, input real first_step, input real resolution,
+                          output real found, output bit ok);
         real low, high, step, probe;
         bit above;
         integer count;
@@ -98,7 +99,7 @@ module trip_search (
             if (!above) ok = 1'b0;
             high = probe;
         end
-        while (ok && high - low > resolution_mv) begin
+        while (ok && high - low > resolution) begin
             probe = 0.5 * (low + high);
             decide(probe, above);
             if (above) high = probe;
@@ -108,7 +109,8 @@ module trip_search (
     endtask
 
     // Measure one code at the common mode in use and print it
-    task automatic measure(input integer coarse, input integer fine, input real predicted, input real first_step);
+    task automatic measure(input integer coarse, input integer fine, input real predicted, input real first_step,
+                           input real resolution);
         real found;
         bit ok;
         integer start_count;
@@ -120,7 +122,7 @@ module trip_search (
         end
         set_code(coarse, fine);
         start_count = decisions;
-        search(predicted, first_step, found, ok);
+        search(predicted, first_step, resolution, found, ok);
         if (!ok) begin
             failures++;
             $display("error: no trip point found at coarse %0d fine %0d", coarse, fine);
@@ -143,18 +145,17 @@ module trip_search (
         return (t(coarse, 0) + t(0, fine) - t(0, 0)) < 0.0;
     endfunction
 
-    // Fine level at coarse zero, predicted from its neighbours towards zero
-    task automatic measure_fine(input integer fine, input integer direction);
+    // Fine level at coarse zero, one mean step past the code before it
+    task automatic measure_fine(input integer fine);
         real predicted;
-        integer previous, earlier;
-        previous = fine + direction;
-        earlier = fine + 2 * direction;
-        if (fine == 0) return;
-        if (previous * fine > 0 && known[7][previous + 7] && earlier * fine > 0 && known[7][earlier + 7])
-            predicted = 2.0 * t(0, previous) - t(0, earlier);
+        integer sign, magnitude;
+        sign = (fine > 0) ? 1 : -1;
+        magnitude = sign * fine;
+        if (magnitude == 1)
+            predicted = t(0, 0) + 0.9 * sign;
         else
-            predicted = t(0, 0) + (t(0, 7 * direction) - t(0, 0)) * fine / (7.0 * direction);
-        measure(0, fine, predicted, 0.1);
+            predicted = t(0, fine - sign) + (t(0, fine - sign) - t(0, 0)) / (magnitude - 1);
+        measure(0, fine, predicted, 0.2, 0.1);
     endtask
 
     initial begin
@@ -176,13 +177,17 @@ module trip_search (
         decide(5.0, settle);
 
         // offset at code zero, final-bit common mode
-        measure(0, 0, 0.0, 0.4);
+        measure(0, 0, 0.0, 0.4, resolution_mv);
+
+        // whole fine table at coarse zero: near zero offset noise can send the
+        // search either way, and the fine sweep can cross zero
+        for (int m = 1; m <= 7; m++) measure_fine(m);
+        for (int m = 1; m <= 7; m++) measure_fine(-m);
 
         // The first vote sets the direction. A trip point below zero means a
         // positive offset, which the search trims with positive codes.
         positive = t(0, 0) < 0.0;
         direction = positive ? 1 : -1;
-        measure(0, 7 * direction, t(0, 0) + 7.0 * direction, 0.8);
 
         // coarse steps while the vote agrees, fine at its end in that direction
         coarse = 0;
@@ -193,7 +198,7 @@ module trip_search (
                 saturated = 1'b1;
             end else begin
                 coarse += direction;
-                measure(coarse, 0, t(coarse - direction, 0) + coarse_step, coarse == direction ? 0.8 : 0.4);
+                measure(coarse, 0, t(coarse - direction, 0) + coarse_step, coarse == direction ? 0.8 : 0.4, 0.1);
                 coarse_step = t(coarse, 0) - t(coarse - direction, 0);
             end
         end
@@ -201,27 +206,19 @@ module trip_search (
 
         // one coarse code past the reversal, which noise can reach
         if (!saturated && coarse != 7 * direction)
-            measure(coarse + direction, 0, t(coarse, 0) + coarse_step, coarse == 0 ? 0.8 : 0.4);
+            measure(coarse + direction, 0, t(coarse, 0) + coarse_step, coarse == 0 ? 0.8 : 0.4, 0.1);
 
         // fine sweep towards the other end until the vote agrees
         fine = 7 * direction;
-        final_fine = fine;
         while (failures == 0 && !saturated) begin
             if (fine == -7 * direction) begin
                 saturated = 1'b1;
             end else begin
                 fine -= direction;
-                measure_fine(fine, direction);
-                if (vote(final_coarse, fine) == positive) begin
-                    final_fine = fine;
-                    break;
-                end
+                if (vote(final_coarse, fine) == positive) break;
             end
         end
-
-        // one fine code past the end of the sweep, which noise can reach
-        if (!saturated && fine != -7 * direction) measure_fine(fine - direction, direction);
-        if (saturated) final_fine = fine;
+        final_fine = fine;
         $display("search direction %0d, final coarse %0d, fine %0d, saturated %0d",
                  direction, final_coarse, final_fine, saturated);
 
@@ -230,7 +227,7 @@ module trip_search (
         reference_coarse = final_coarse;
         reference_fine = final_fine;
         if (!known[final_coarse + 7][final_fine + 7])
-            measure(final_coarse, final_fine, t(final_coarse, 0) + t(0, final_fine) - t(0, 0), 0.2);
+            measure(final_coarse, final_fine, t(final_coarse, 0) + t(0, final_fine) - t(0, 0), 0.2, resolution_mv);
         if (failures == 0 && (t(final_coarse, final_fine) - t(0, 0)) * direction < 3.0) begin
             reference_coarse = 0;
             reference_fine = 7 * direction;
@@ -246,8 +243,9 @@ module trip_search (
                 for (int f = 0; f < 15; f++)
                     known[c][f] = 1'b0;
             cm = 2'(k);
-            measure(0, 0, zero_before, 0.4);
-            measure(reference_coarse, reference_fine, t(0, 0) + 0.92 * (reference_before - zero_before), 0.4);
+            measure(0, 0, zero_before, 0.4, resolution_mv);
+            measure(reference_coarse, reference_fine, t(0, 0) + 0.85 * (reference_before - zero_before), 0.4,
+                    resolution_mv);
         end
 
         $display("trip search used %0d decisions, %0d codes failed, %0d decisions unresolved at the read",
