@@ -90,7 +90,6 @@ foreach half p n
   let index = 0
   while index < 9
     alter vcode$half$&index dc=0
-    op
     ac lin 1 $&frequency $&frequency
     let share = mag(v(top$half))
     echo "share_$half$&index = $&share"
@@ -105,7 +104,6 @@ end
 * whole capacitance of each top plate from a 1 A AC test current, bottom plates at vss
 foreach half p n
   alter itest$half acmag=1
-  op
   ac lin 1 $&frequency $&frequency
   let capacitance = 1/(omega*mag(v(top$half)))
   echo "capacitance_$half = $&capacitance"
