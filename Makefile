@@ -12,7 +12,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RTL := $(wildcard rtl/*.sv)
 BENCHES := cal dc power comp trim offset dac bootstrap gate logic model
 
-.PHONY: all setup rtl benches layout layout-png main test signoff pending crossed clean $(BENCHES)
+.PHONY: all setup rtl benches layout layout-png main test signoff pending crossed linearity clean $(BENCHES)
 
 all: setup rtl benches layout
 
@@ -65,6 +65,11 @@ signoff: all
 # crossed corners, outside CI: each block's shortest bench
 crossed: all
 	tclsh tools/crossed.tcl
+
+# DNL and INL of a long model record, outside CI: the model bench at one corner, then 2^17 conversions
+linearity: all
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/linearity/bench
+	tclsh model/linearity.tcl build/linearity/bench/spec/model/$(CORNER)/model_params.txt build/linearity/$(CORNER)
 
 pending:
 	@cat signoff/pending

@@ -94,6 +94,12 @@ set status [catch {exec tclsh [file join $root tests test_model.tcl] 2>@1} outpu
 puts $output
 result "real-number model" [expr {$status == 0}] "see the output above"
 
+# Sine-histogram DNL and INL of long model records
+puts "running the linearity measurement tests"
+set status [catch {exec tclsh [file join $root tests test_linearity.tcl] 2>@1} output]
+puts $output
+result "linearity measurement" [expr {$status == 0}] "see the output above"
+
 if {$failed} {
     puts "$failed test(s) failed"
     exit 1
