@@ -12,10 +12,10 @@ module katsar_model;
     localparam int CAL_CLOCK_LIMIT = 1000;
     localparam int COMMON_MODES = 3;
     localparam int CM_STEP_MV = 250;
-
-    // parameters from the file
     localparam int P = 0, N = 1;
     localparam int OFFSET = 0, COARSE = 1, FINE = 2;
+
+    // parameters from the file
     real weight [2][9];
     bit  weight_known [2][9];
     real top [2];
@@ -257,7 +257,6 @@ module katsar_model;
     // noise of a vote's first decision is kept for its other four, so that
     // the unchanged majority returns that one decision.
     real vote_noise_mv = 0.0;
-    integer decisions = 0;
 
     always @(posedge clk_conv) if (comp_en) begin
         real top_p, top_n, cm_mv, difference_mv, noise_now;
@@ -271,7 +270,6 @@ module katsar_model;
             noise_now = noise_mv * normal();
             vote_noise_mv = noise_now;
         end
-        decisions++;
         #(DECISION_DELAY) dec = (difference_mv + offset_at(cm_mv, coarse_code(), fine_code()) + noise_now) > 0.0;
     end
 
