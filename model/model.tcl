@@ -281,23 +281,30 @@ if {[catch {sndr::measure [sndr::read_record tone_codes.txt] $bin} sndr_db]} {
 puts [format "sndr_db = %.3f" $sndr_db]
 flush stdout
 
-# Calibrated residual over seeds, noise on, one decision a vote and five
-set seeds 40
-set quiet [run_model [list +params=model_params_quiet.txt +mode=cal +votes=5]]
-puts [format "residual_quiet_mv = %.4f" [dict get $quiet residual_mv]]
-foreach votes {1 5} {
-    set sum 0.0
-    set squares 0.0
-    for {set seed 1} {$seed <= $seeds} {incr seed} {
-        set result [run_model [list +params=model_params.txt +mode=cal +votes=$votes +seed=$seed]]
-        set residual [dict get $result residual_mv]
-        set sum [expr {$sum + $residual}]
-        set squares [expr {$squares + $residual ** 2}]
+# Calibrated residual with noise on, one decision a vote and five. Each seed
+# plants its own offset, uniform over +-2 mV, so that the votes fall at every
+# distance from a trim level, and the residual is taken from that of the same
+# plant with noise off: what is left is the noise that the search passes.
+set seeds 100
+expr {srand(2027)}
+set errors(1) {}
+set errors(5) {}
+for {set seed 1} {$seed <= $seeds} {incr seed} {
+    set plant [format %.4f [expr {4.0 * rand() - 2.0}]]
+    set quiet [run_model [list +params=model_params_quiet.txt +mode=cal +votes=5 +plant_mv=$plant]]
+    foreach votes {1 5} {
+        set noisy [run_model [list +params=model_params.txt +mode=cal +votes=$votes +seed=$seed +plant_mv=$plant]]
+        lappend errors($votes) [expr {[dict get $noisy residual_mv] - [dict get $quiet residual_mv]}]
     }
-    set mean [expr {$sum / $seeds}]
-    set spread [expr {sqrt(max(0.0, $squares / $seeds - $mean ** 2))}]
-    puts [format "residual_mean_${votes}vote_mv = %.4f" $mean]
-    puts [format "residual_rms_${votes}vote_mv = %.4f" $spread]
 }
-puts "note: residual spreads are standard deviations over $seeds seeds"
+foreach votes {1 5} {
+    set squares 0.0
+    set moved 0
+    foreach error $errors($votes) {
+        set squares [expr {$squares + $error ** 2}]
+        if {abs($error) > 1e-3} { incr moved }
+    }
+    puts "$votes decision(s) a vote: $moved of $seeds calibrations end on another code than with noise off"
+    puts [format "residual_rms_${votes}vote_mv = %.4f" [expr {sqrt($squares / $seeds)}]]
+}
 puts "model bench finished"
