@@ -53,8 +53,8 @@ xswitchp common_p topp 0 vdd 0 bootstrap_switch
 xswitchn common_n topn 0 vdd 0 bootstrap_switch
 
 * Hold each floating top plate at half of vcm, the middle of the common modes of a
-* conversion, through 1 GOhm. At 10 kHz that is 600 times the admittance of the
-* plate, and it moves the magnitudes read below by under 1 ppm.
+* conversion, through 1 GOhm. At 10 kHz its admittance is over 1000 times below
+* that of the plate, so it moves the magnitudes read below by under 1 ppm.
 vhold hold 0 {vcm/2}
 rholdp hold topp 1g
 rholdn hold topn 1g
