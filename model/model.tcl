@@ -6,13 +6,14 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP} {
     if {![info exists ::env($name)]} { fail "$name is not set" }
 }
 set dir $::env(SIGNOFF_DIR)
 set root [pwd]
-set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
-set temperature [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : 27.0}]
+set corner $::env(SIGNOFF_CORNER)
+set temperature $::env(SIGNOFF_TEMP)
+if {![string is double -strict $temperature]} { fail "SIGNOFF_TEMP is $temperature" }
 source [file join $root model sndr.tcl]
 
 # Put the corner header and the cells under a deck's title line, and run it
