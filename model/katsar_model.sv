@@ -86,6 +86,7 @@ module katsar_model;
 
     task automatic read_params(input string path);
         integer handle, count, number, bit_index, code, cm, cm_index, half, kind;
+        bit missing;
         string line, keyword, half_name, extra;
         real value;
 
@@ -151,36 +152,51 @@ module katsar_model;
         end
         $fclose(handle);
 
-        // every item but the trim levels must be there
+        // A file without any weight or top-plate line describes an ideal
+        // array, as a bench that models the comparator alone writes it; a
+        // partial set is an error.
+        if (!top_known[P] && !top_known[N]) begin
+            missing = 1'b1;
+            for (int k = 0; k < 9; k++)
+                if (weight_known[P][k] || weight_known[N][k]) missing = 1'b0;
+            if (missing) begin
+                for (int k = 0; k < 9; k++) begin
+                    weight[P][k] = 2.0 ** k;
+                    weight[N][k] = 2.0 ** k;
+                    weight_known[P][k] = 1'b1;
+                    weight_known[N][k] = 1'b1;
+                end
+                top = '{1.0, 1.0};
+                top_known = '{1'b1, 1'b1};
+                $display("model: no weights in %s, the array is taken as ideal", path);
+            end
+        end
         for (int k = 0; k < 9; k++)
             if (!weight_known[P][k] || !weight_known[N][k]) $fatal(1, "model: weight of bit %0d is missing", k);
         if (!top_known[P] || !top_known[N]) $fatal(1, "model: a top-plate figure is missing");
-        for (int i = 0; i < COMMON_MODES; i++)
-            if (!level_known[OFFSET][7][i]) $fatal(1, "model: offset at %0d mV is missing", i * CM_STEP_MV);
+        if (!(level_known[OFFSET][7][0] || level_known[OFFSET][7][1] || level_known[OFFSET][7][2]))
+            $fatal(1, "model: no offset line");
         if (!noise_known) $fatal(1, "model: noise_mv is missing");
         if (!ktc_known) $fatal(1, "model: ktc_uv is missing");
     endtask
 
-    // Interpolate a level over common mode, flat outside 0 to 500 mV
+    // Interpolate a level linearly between the common modes given for it,
+    // held flat outside them
     function automatic real over_common_mode(input int kind, input integer code, input real cm_mv);
-        int low;
-        real fraction;
-        if (cm_mv <= 0.0) begin
-            low = 0;
-            fraction = 0.0;
-        end else if (cm_mv >= (COMMON_MODES - 1) * CM_STEP_MV) begin
-            low = COMMON_MODES - 2;
-            fraction = 1.0;
-        end else begin
-            low = int'($floor(cm_mv / CM_STEP_MV));
-            fraction = cm_mv / CM_STEP_MV - low;
+        int low, high;
+        low = -1;
+        high = -1;
+        for (int i = 0; i < COMMON_MODES; i++) begin
+            if (level_known[kind][code + 7][i]) begin
+                if (i * CM_STEP_MV <= cm_mv || low < 0) low = i;
+                if (high < 0 && i * CM_STEP_MV >= cm_mv) high = i;
+            end
         end
-        if ((fraction < 1.0 && !level_known[kind][code + 7][low])
-                || (fraction > 0.0 && !level_known[kind][code + 7][low + 1]))
-            $fatal(1, "model: %s code %0d is missing from the parameter file near %0.1f mV",
-                   kind == COARSE ? "coarse" : "fine", code, cm_mv);
-        return level_mv[kind][code + 7][low]
-               + fraction * (level_mv[kind][code + 7][low + 1] - level_mv[kind][code + 7][low]);
+        if (low < 0 && kind == COARSE) $fatal(1, "model: coarse code %0d is missing from the parameter file", code);
+        if (low < 0) $fatal(1, "model: fine code %0d is missing from the parameter file", code);
+        if (high < 0 || high == low || low * CM_STEP_MV >= cm_mv) return level_mv[kind][code + 7][low];
+        return level_mv[kind][code + 7][low] + (cm_mv - low * CM_STEP_MV) / ((high - low) * CM_STEP_MV)
+               * (level_mv[kind][code + 7][high] - level_mv[kind][code + 7][low]);
     endfunction
 
     // Offset that a decision sees at the code in use. The sign convention is

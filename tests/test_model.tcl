@@ -108,6 +108,14 @@ expect "offset interpolated over common mode" \
     [expr {$status == 0 && [dict exists $values residual_mv] && [dict get $values fine_code] == 3
            && abs([dict get $values residual_mv] - 0.0421) < 1e-3}] "($values)"
 
+# With the 250 mV line left out, the offset runs straight from 0 V to 500 mV
+set skipped [variant skipped {{^offset 0 0$} {offset 0 4} {^offset 250 0\n} {} {^offset 500 0$} {offset 500 -46}
+                              {^top p 1$} {top p 11} {^top n 1$} {top n 11}}]
+lassign [run_model [list +params=$skipped +mode=cal]] status values
+expect "offset interpolated across a missing common mode" \
+    [expr {$status == 0 && [dict exists $values residual_mv] && [dict get $values fine_code] == 3
+           && abs([dict get $values residual_mv] - 0.0421) < 1e-3}] "($values)"
+
 # Ideal parameters give the quantisation SNDR of a -0.45 dBFS tone, 61.5 dB
 set sndr [tone_sndr $ideal]
 expect "ideal SNDR [format %.2f $sndr] dB within 0.5 dB of 61.5" [expr {abs($sndr - 61.5) < 0.5}]
@@ -152,15 +160,34 @@ foreach votes {1 5} {
 expect "final fine codes over 12 seeds: [lindex $spread 0] with one vote, [lindex $spread 1] with five" \
     [expr {[lindex $spread 0] > [lindex $spread 1]}]
 
+# A file of the comparator alone, with no array and the offset and trim at
+# 0 V only, calibrates as the whole ideal file does
+set in [open $ideal]
+set lines [split [read $in] "\n"]
+close $in
+set out [open [file join $work comparator_only.txt] w]
+foreach line $lines {
+    if {[regexp {^(weight|top) } $line] || [regexp {^offset (250|500) } $line]
+        || [regexp {^(coarse|fine) -?\d+ (250|500) } $line]} continue
+    puts $out $line
+}
+close $out
+lassign [run_model [list +params=[file join $work comparator_only.txt] +mode=cal +plant_mv=-31.4]] status values
+expect "comparator-only file calibrates as the whole file" [expr {$status == 0 && [dict exists $values fine_code]
+    && [dict get $values coarse_code] == -4 && [dict get $values fine_code] == -1
+    && abs([dict get $values residual_mv] + 0.4) < 1e-3}] "($values)"
+
 # Garbled, missing and unreached items stop the model
+set no_offset [variant no_offset {{^offset 0 0\n} {} {^offset 250 0\n} {} {^offset 500 0\n} {}}]
 foreach {name params} [list \
         "garbled line" [file join $cases model_garbled.txt] \
-        "missing offset" [file join $cases model_missing.txt] \
+        "missing weight" [file join $cases model_missing.txt] \
+        "no offset line" $no_offset \
         "missing file" [file join $work no_such_file.txt]] {
     lassign [run_model [list +params=$params +mode=cal]] status values output
     expect "$name stops the model" [expr {$status != 0 && [regexp {FATAL} $output]}]
 }
-set unreached [variant unreached {{^coarse 2 0 -15$} {}}]
+set unreached [variant unreached {{^coarse 2 0 -15\n} {} {^coarse 2 250 -15\n} {} {^coarse 2 500 -15\n} {}}]
 lassign [run_model [list +params=$unreached +mode=cal +plant_mv=-3.2]] status values output
 expect "a missing code that the search does not reach is allowed" [expr {$status == 0}]
 lassign [run_model [list +params=$unreached +mode=cal +plant_mv=20.0]] status values output
