@@ -3,9 +3,9 @@ comparator trip points for the model
 * supplies
 vdd vdd 0 {vdd}
 
-* Comparator clock through 1 kOhm, 160 ns period and 80 ns of evaluation: a
-* decision near its trip point at 500 mV common mode takes several times the
-* 12 ns of a 1 mV input.
+* Comparator clock through 1 kOhm, 160 ns period. The 80 ns of evaluation are
+* over three times the decision time of a 1 mV input at vcm at ss, because the
+* decisions near a trip point regenerate from a far smaller difference.
 vconv conv 0 pulse(0 {vdd} 20n 100p 100p 80n 160n)
 rgate conv clk 1k
 
