@@ -204,7 +204,7 @@ foreach cm {0 250 500} {
 foreach name [lsort -dictionary [array names trip 0,*]] {
     lassign [split $name ,] cm coarse fine
     if {$coarse != 0 && $fine != 0} continue
-    set level [expr {-($trip($name) - $trip(0,0,0))}]
+    set level [expr {$trip($name) == $trip(0,0,0) ? 0.0 : $trip(0,0,0) - $trip($name)}]
     foreach cm {0 250 500} {
         if {$coarse != 0 || $fine == 0} {
             lappend levels [format "coarse %d %d %.4f" $coarse $cm [expr {$scale($cm) * $level}]]
