@@ -195,7 +195,7 @@ foreach cm {0 250 500} {
     if {![info exists trip($cm,0,0)] || ![info exists trip($cm,$reference)]} {
         fail "trip points at $cm mV are missing"
     }
-    set offset($cm) [expr {-$trip($cm,0,0)}]
+    set offset($cm) [expr {0.0 - $trip($cm,0,0)}]
     set scale($cm) [expr {($trip($cm,$reference) - $trip($cm,0,0)) / ($trip(0,$reference) - $trip(0,0,0))}]
     if {!($scale($cm) > 0.3 && $scale($cm) < 3.0)} {
         fail "trim at $cm mV is [format %.3f $scale($cm)] times that at 0 V"
