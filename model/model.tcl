@@ -57,7 +57,7 @@ proc run_deck {name {parameters {}}} {
     }
     set status [catch {close $pipe}]
     close $log
-    if {$stopped ne ""} { fail "ngspice stopped in $name: $stopped (see ${name}_run.log)" }
+    if {$stopped ne ""} { return -code error "ngspice stopped in $name: $stopped" }
     if {$status && !$finished} { fail "ngspice returned an error in $name, see ${name}_run.log" }
     return $output
 }
@@ -89,8 +89,19 @@ if {[catch {exec iverilog -g2012 -s katsar_model -o katsar_model.vvp \
     fail "iverilog: $message"
 }
 
-# Trip points of the comparator at the codes that the search reaches
-set output [run_deck trips]
+# Trip points of the comparator at the codes that the search reaches. The PSP
+# devices stop ngspice with "timestep too small" now and then in a slow
+# regeneration, and which truncation error avoids it changes from run to run:
+# trtol=0.2 stopped in two of eight mismatch samples at tt, 0.3 in the ss corner.
+# A stopped deck is therefore run again from the start with the next value.
+foreach tolerance {0.2 0.3 0.1} {
+    if {![catch {run_deck trips [list ".option trtol=$tolerance"]} output]} break
+    file rename -force trips_run.log trips_stopped_$tolerance.log
+    puts "$output at trtol=$tolerance, log kept as trips_stopped_$tolerance.log"
+    set output {}
+}
+if {$output eq {}} { fail "the trip deck stopped at every truncation error" }
+puts "trip deck ran through with trtol=$tolerance"
 if {[lsearch -regexp $output {^trip search finished}] < 0} {
     fail "the trip search did not finish cleanly, see trips_run.log"
 }
@@ -157,14 +168,16 @@ puts "pair devices: [lindex $counts 0] a side, tail devices: [lindex $counts 2]"
 
 # Comparator noise: the pair's input-referred noise over the integration window
 set noise_stop [expr {0.5e9 / $integration_ns}]
-set output [run_deck noise [list ".param drain_level=[expr {$integration_level / 2.0}]" \
-                                 ".csparam noise_stop=$noise_stop"]]
+if {[catch {run_deck noise [list ".param drain_level=[expr {$integration_level / 2.0}]" \
+                                 ".csparam noise_stop=$noise_stop"]} output]} {
+    fail $output
+}
 set noise_mv [figure $output pair_noise_mv]
 if {!($noise_mv > 0.0 && $noise_mv < 10.0)} { fail "pair noise of $noise_mv mV is not plausible" }
 puts "note: comparator noise is an estimate from .noise of the input pair, integrated to [format %.3g $noise_stop] Hz"
 
 # DAC weights and top-plate capacitance
-set output [run_deck weights]
+if {[catch {run_deck weights} output]} { fail $output }
 set boltzmann 1.380649e-23
 set ktc_variance 0.0
 foreach half {p n} {

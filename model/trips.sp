@@ -53,10 +53,9 @@ xloadp bufp outp vdd 0 sg13g2_buf_1
 xloadn bufn outn vdd 0 sg13g2_buf_1
 
 * Solver settings of the offset deck, for the reasons given in benches/katsar_tb.inc.
-* With the trim deck's trtol=0.2, mismatch samples 5 and 7 stopped with "timestep too
-* small" on the clock node; with 0.3 and with 0.1 both ran through, and 0.3 moved the
-* trip points of sample 5 by at most 0.06 mV against 0.2.
-.option method=gear reltol=1e-3 trtol=0.3 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* The script sets trtol, the truncation error, and runs the deck again with another
+* one when ngspice stops with "timestep too small".
+.option method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 1n 200u 0 5n
 
 .control
