@@ -52,7 +52,7 @@ xdut inp inn clk outp outn pin_cp0 pin_cp1 pin_cp2 pin_cp3 pin_cp4 pin_cp5 pin_c
 xloadp bufp outp vdd 0 sg13g2_buf_1
 xloadn bufn outn vdd 0 sg13g2_buf_1
 
-* Solver settings of the offset deck, for the reasons given in benches/katsar_tb.inc.
+* Solver settings of the converter decks, for the reasons given in benches/katsar_tb.inc.
 * The script sets trtol, the truncation error, and runs the deck again with another
 * one when ngspice stops with "timestep too small".
 .option method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
