@@ -89,19 +89,8 @@ if {[catch {exec iverilog -g2012 -s katsar_model -o katsar_model.vvp \
     fail "iverilog: $message"
 }
 
-# Trip points of the comparator at the codes that the search reaches. The PSP
-# devices stop ngspice with "timestep too small" now and then in a slow
-# regeneration, and which truncation error avoids it changes from run to run:
-# trtol=0.2 stopped in two of eight mismatch samples at tt, 0.3 in the ss corner.
-# A stopped deck is therefore run again from the start with the next value.
-foreach tolerance {0.2 0.3 0.1} {
-    if {![catch {run_deck trips [list ".option trtol=$tolerance"]} output]} break
-    file rename -force trips_run.log trips_stopped_$tolerance.log
-    puts "$output at trtol=$tolerance, log kept as trips_stopped_$tolerance.log"
-    set output {}
-}
-if {$output eq {}} { fail "the trip deck stopped at every truncation error" }
-puts "trip deck ran through with trtol=$tolerance"
+# Trip points of the comparator at the codes that the search reaches
+if {[catch {run_deck trips} output]} { fail $output }
 if {[lsearch -regexp $output {^trip search finished}] < 0} {
     fail "the trip search did not finish cleanly, see trips_run.log"
 }

@@ -53,9 +53,11 @@ xloadp bufp outp vdd 0 sg13g2_buf_1
 xloadn bufn outn vdd 0 sg13g2_buf_1
 
 * Solver settings of the converter decks, for the reasons given in benches/katsar_tb.inc.
-* The script sets trtol, the truncation error, and runs the deck again with another
-* one when ngspice stops with "timestep too small".
-.option method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* With the trim deck's trtol=0.2, mismatch samples 5 and 7 of 8 stopped with "timestep
+* too small" at tt, and with the offset deck's 0.3 the ss corner did, each at the same
+* instant whatever the Newton iteration limit. At 0.1 all three ran through, for about
+* a third more CPU time in this deck.
+.option method=gear reltol=1e-3 trtol=0.1 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 1n 200u 0 5n
 
 .control
