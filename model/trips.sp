@@ -12,8 +12,11 @@ rgate conv clk 1k
 * load the clock with the estimated run to the comparator, as in the converter
 cwclk clk 0 8f
 
-* search loop, sees the clock and outp, drives the trim pins, the common mode and the bench DAC
-aread [clk outp] [tick decision] read_bridge
+* Search loop: reads the clock source and the buffered decision, and drives the trim
+* pins, the common mode and the bench DAC. The bridge reads neither the comparator's
+* clock pin nor its output, so that no code-model input sits on a node that moves
+* while the latch regenerates.
+aread [conv bufp] [tick decision] read_bridge
 .model read_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 asearch [tick decision] [done cm1 cm0 cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn6 cn5 cn4 cn3 cn2 cn1 cn0 fp2 fp1 fp0 fn2 fn1 fn0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] search
@@ -52,12 +55,12 @@ xdut inp inn clk outp outn pin_cp0 pin_cp1 pin_cp2 pin_cp3 pin_cp4 pin_cp5 pin_c
 xloadp bufp outp vdd 0 sg13g2_buf_1
 xloadn bufn outn vdd 0 sg13g2_buf_1
 
-* Solver settings of the converter decks, for the reasons given in benches/katsar_tb.inc.
-* With the trim deck's trtol=0.2, mismatch samples 5 and 7 of 8 stopped with "timestep
-* too small" at tt, and with the offset deck's 0.3 the ss corner did, each at the same
-* instant whatever the Newton iteration limit. At 0.1 all three ran through, for about
-* a third more CPU time in this deck.
-.option method=gear reltol=1e-3 trtol=0.1 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* Solver settings of the trim deck, for the reasons given in benches/katsar_tb.inc.
+* The stops with "timestep too small" met in this deck move with trtol: at 0.2 two
+* of eight mismatch samples stopped at tt (while the bridge read clk and outp), at 0.3
+* the ss corner, at 0.1 mismatch sample 1, each at the same instant whatever the
+* Newton iteration limit.
+.option method=gear reltol=1e-3 trtol=0.2 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 1n 200u 0 5n
 
 .control
