@@ -10,7 +10,7 @@ KLAYOUT  ?= klayout
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 RTL := $(wildcard rtl/*.sv)
-BENCHES := cal dc power comp trim offset dac bootstrap gate logic
+BENCHES := cal dc power comp trim offset agree dac bootstrap gate logic
 
 .PHONY: all setup rtl benches layout layout-png main test signoff pending crossed clean $(BENCHES)
 

@@ -82,6 +82,12 @@ set status [catch {exec tclsh [file join $root tests test_logic.tcl] 2>@1} outpu
 puts $output
 result "logic bench script" [expr {$status == 0}] "see the output above"
 
+# Agree bench: tables, plants, figures and its bench loop
+puts "running the agree bench tests"
+set status [catch {exec tclsh [file join $root tests test_agree.tcl] 2>@1} output]
+puts $output
+result "agree bench" [expr {$status == 0}] "see the output above"
+
 if {$failed} {
     puts "$failed test(s) failed"
     exit 1
