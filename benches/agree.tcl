@@ -93,9 +93,9 @@ foreach plant $plants {
     puts $out "$value $in_range"
     set total [expr {$value + [dict get $table offset]}]
     set expected [agree::search $table $total]
-    puts [format "plant %d (%s): target %.2f mV, planted %.2f mV, expected %s at coarse %d fine %d, closest vote %.3f mV" \
+    puts [format "plant %d (%s): target %.2f mV, planted %.2f mV, expected %s at coarse %d fine %d after %d votes, closest vote %.3f mV" \
               $k $name $target $value [dict get $expected end] [dict get $expected coarse] \
-              [dict get $expected fine] [dict get $expected margin]]
+              [dict get $expected fine] [dict get $expected votes] [dict get $expected margin]]
     incr k
 }
 close $out

@@ -71,10 +71,11 @@ proc agree::cancelled {table coarse fine} {
 }
 
 # Run the controller's search on the table for a total offset (own plus
-# plant). Returns the end, the code, the residual and the smallest distance
-# of a vote from its threshold.
+# plant). Returns the end, the code, the residual, the number of votes and
+# the smallest distance of a vote from its threshold.
 proc agree::search {table total} {
     set margin [expr {abs($total)}]
+    set votes 1
     set positive [expr {$total > 0}]
     set step [expr {$positive ? 1 : -1}]
     set coarse 0
@@ -84,9 +85,10 @@ proc agree::search {table total} {
     while 1 {
         set error [expr {$total - [cancelled $table $coarse $fine]}]
         set margin [expr {min($margin, abs($error))}]
+        incr votes
         if {($error > 0) != $positive} { break }
         if {$coarse == 7 * $step} {
-            return [dict create end sat coarse $coarse fine $fine residual $error margin $margin]
+            return [dict create end sat coarse $coarse fine $fine residual $error votes $votes margin $margin]
         }
         incr coarse $step
     }
@@ -96,11 +98,12 @@ proc agree::search {table total} {
         incr fine [expr {-$step}]
         set error [expr {$total - [cancelled $table $coarse $fine]}]
         set margin [expr {min($margin, abs($error))}]
+        incr votes
         if {($error > 0) == $positive} {
-            return [dict create end done coarse $coarse fine $fine residual $error margin $margin]
+            return [dict create end done coarse $coarse fine $fine residual $error votes $votes margin $margin]
         }
         if {$fine == -7 * $step} {
-            return [dict create end sat coarse $coarse fine $fine residual $error margin $margin]
+            return [dict create end sat coarse $coarse fine $fine residual $error votes $votes margin $margin]
         }
     }
 }
@@ -119,7 +122,7 @@ proc agree::candidates {table} {
             set total [expr {0.5 * ([cancelled $table $coarse $fine] + [cancelled $table $coarse [expr {$fine + 1}]])}]
             set end [search $table $total]
             if {[dict get $end end] eq "done" && [dict get $end margin] >= $least} {
-                lappend found [list $total [dict get $end margin]]
+                lappend found [list $total [dict get $end votes] [dict get $end margin]]
             }
         }
     }
@@ -130,7 +133,7 @@ proc agree::candidates {table} {
 proc agree::nearest {found target} {
     set best {}
     foreach candidate $found {
-        lassign $candidate total margin
+        lassign $candidate total votes margin
         set distance [expr {abs($total - $target)}]
         if {$best eq "" || $distance < [lindex $best 0] - 1e-9
                 || (abs($distance - [lindex $best 0]) <= 1e-9 && $margin > [lindex $best 2])} {

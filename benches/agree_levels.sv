@@ -117,7 +117,7 @@ module agree_levels (
 
     initial begin
         bit settle;
-        real zero, bit_step, span, predicted;
+        real zero, shrink, span;
         done = 1'b0;
         dac = 16'd32768;
         set_code(0, 0);
@@ -127,36 +127,40 @@ module agree_levels (
         decide(-5.0, settle);
         decide(5.0, settle);
 
-        // code zero, then the fine bits, each predicted from the one below
+        // Measure code zero, then the fine bits. On the extracted core the
+        // second fine bit reads about 1.7 times the first, not twice.
         measure(0, 0, 0.0, zero);
         fine_trip[0] = zero;
         coarse_trip[0] = zero;
         measure(0, 1, zero + 0.85, fine_trip[1]);
-        bit_step = fine_trip[1] - zero;
-        measure(0, 2, zero + 2.0 * bit_step, fine_trip[2]);
+        measure(0, 2, zero + 1.7 * (fine_trip[1] - zero), fine_trip[2]);
         measure(0, 4, 2.0 * fine_trip[2] - zero, fine_trip[4]);
 
-        // The other fine codes are predicted as sums of their bits, and the
-        // negative codes as mirrors of the positive ones.
-        measure(0, 3, fine_trip[1] + fine_trip[2] - zero, fine_trip[3]);
-        measure(0, 5, fine_trip[4] + fine_trip[1] - zero, fine_trip[5]);
-        measure(0, 6, fine_trip[4] + fine_trip[2] - zero, fine_trip[6]);
-        measure(0, 7, fine_trip[4] + fine_trip[3] - zero, fine_trip[7]);
-        for (int f = 1; f <= 7; f++)
-            measure(0, -f, 2.0 * zero - fine_trip[f], fine_trip[-f]);
+        // Predict the other fine codes as sums of their bits, shrunk by the
+        // ratio that code 3 shows, and each negative bit as a mirror.
+        measure(0, 3, zero + 0.97 * (fine_trip[1] + fine_trip[2] - 2.0 * zero), fine_trip[3]);
+        shrink = (fine_trip[3] - zero) / (fine_trip[1] + fine_trip[2] - 2.0 * zero);
+        measure(0, 5, zero + shrink * (fine_trip[4] + fine_trip[1] - 2.0 * zero), fine_trip[5]);
+        measure(0, 6, zero + shrink * (fine_trip[4] + fine_trip[2] - 2.0 * zero), fine_trip[6]);
+        measure(0, 7, fine_trip[6] + fine_trip[5] - fine_trip[4], fine_trip[7]);
+        measure(0, -1, 2.0 * zero - fine_trip[1], fine_trip[-1]);
+        measure(0, -2, 2.0 * zero - fine_trip[2], fine_trip[-2]);
+        measure(0, -4, 2.0 * zero - fine_trip[4], fine_trip[-4]);
+        measure(0, -3, zero + shrink * (fine_trip[-1] + fine_trip[-2] - 2.0 * zero), fine_trip[-3]);
+        measure(0, -5, zero + shrink * (fine_trip[-4] + fine_trip[-1] - 2.0 * zero), fine_trip[-5]);
+        measure(0, -6, zero + shrink * (fine_trip[-4] + fine_trip[-2] - 2.0 * zero), fine_trip[-6]);
+        measure(0, -7, fine_trip[-6] + fine_trip[-5] - fine_trip[-4], fine_trip[-7]);
 
-        // Coarse codes at fine zero: the first step is predicted from the fine
-        // span, the others by extrapolation, the negative ones by mirroring.
+        // Predict coarse codes at fine zero from the mean step so far: the
+        // first from the fine span, the first negative one as a mirror.
         span = fine_trip[7] - fine_trip[-7];
         measure(1, 0, zero + 0.58 * span, coarse_trip[1]);
         for (int c = 2; c <= 7; c++)
-            measure(c, 0, 2.0 * coarse_trip[c - 1] - coarse_trip[c - 2], coarse_trip[c]);
-        for (int c = 1; c <= 7; c++) begin
-            predicted = 2.0 * zero - coarse_trip[c];
-            if (c > 1)
-                predicted = coarse_trip[-(c - 1)] - (coarse_trip[c] - coarse_trip[c - 1]);
-            measure(-c, 0, predicted, coarse_trip[-c]);
-        end
+            measure(c, 0, coarse_trip[c - 1] + (coarse_trip[c - 1] - zero) / (c - 1), coarse_trip[c]);
+        measure(-1, 0, 2.0 * zero - coarse_trip[1], coarse_trip[-1]);
+        for (int c = 2; c <= 7; c++)
+            measure(-c, 0, coarse_trip[-(c - 1)] - (coarse_trip[7] - coarse_trip[-(c - 1)]) / (6 + c),
+                    coarse_trip[-c]);
 
         $display("level search used %0d decisions, %0d codes failed, %0d decisions unresolved at the read",
                  decisions, failures, unresolved);
