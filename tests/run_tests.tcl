@@ -82,6 +82,24 @@ set status [catch {exec tclsh [file join $root tests test_logic.tcl] 2>@1} outpu
 puts $output
 result "logic bench script" [expr {$status == 0}] "see the output above"
 
+# SNDR measurement: known tones and records that must fail
+puts "running the SNDR measurement tests"
+set status [catch {exec tclsh [file join $root tests test_sndr.tcl] 2>@1} output]
+puts $output
+result "SNDR measurement" [expr {$status == 0}] "see the output above"
+
+# Real-number model: known calibrations, SNDR figures and parameter files that must fail
+puts "running the model tests"
+set status [catch {exec tclsh [file join $root tests test_model.tcl] 2>@1} output]
+puts $output
+result "real-number model" [expr {$status == 0}] "see the output above"
+
+# Sine-histogram DNL and INL of long model records
+puts "running the linearity measurement tests"
+set status [catch {exec tclsh [file join $root tests test_linearity.tcl] 2>@1} output]
+puts $output
+result "linearity measurement" [expr {$status == 0}] "see the output above"
+
 # Agree bench: tables, plants, figures and its bench loop
 puts "running the agree bench tests"
 set status [catch {exec tclsh [file join $root tests test_agree.tcl] 2>@1} output]
