@@ -91,9 +91,9 @@ xbdum decb outn vdd vss sg13g2_buf_1
 cw_comp_clk comp_clk vss 8f
 cw_dec dec vss 5f
 
-* Solver settings of the level deck, so that the levels and the searches see the
-* same truncation error
-.options method=gear reltol=1e-3 trtol=0.2 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* Solver settings of the level deck, so that the levels and the searches are
+* simulated alike
+.options method=gear reltol=1e-3 trtol=0.2 rshunt=1e12 cshunt=1e-16 convstep=100 convabsstep=100
 
 .tran 50n 2000u
 .save v(finished)
