@@ -91,11 +91,11 @@ xbdum decb outn vdd vss sg13g2_buf_1
 cw_comp_clk comp_clk vss 8f
 cw_dec dec vss 5f
 
-* Solver settings of the level deck, but the shunt capacitance of the offset
-* deck. With the level deck's 1e-16 this deck stopped with "timestep too small"
-* at tt (297.2 us, 10 ns into a decision, at node vinp), and with 1e-17 it ran
-* through; the trip points of the level deck moved by at most 0.06 mV between the two.
-.options method=gear reltol=1e-3 trtol=0.2 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
+* Solver settings of the converter benches (benches/katsar_tb.inc), as in the
+* level deck. At trtol=0.2 this deck stopped with "timestep too small" at tt,
+* 9 to 10 ns into a decision at node vinp (29.07 us with cshunt=1e-17, 297.2 us
+* with 1e-16).
+.options method=gear reltol=1e-3 trtol=0.1 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 
 .tran 50n 2000u
 .save v(finished)
