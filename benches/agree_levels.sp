@@ -5,9 +5,10 @@ vdd vdd 0 {vdd}
 
 * Clock the comparator at the converter's 1.6 MHz, through 1 kOhm as in the
 * trim deck. At the trim deck's 100 ns period the trip points at tt came out up
-* to 0.74 mV apart from these (coarse -5), and 0.09 mV at code zero. Through
-* the clock gate's AND cell they moved by 0.09 mV at most, but the deck stopped
-* twice at ff with "timestep too small" at a node inside that cell.
+* to 0.74 mV apart from these (coarse -5), and 0.09 mV at code zero. With the
+* clock gate's AND cell and the converter's trim buffers they moved by 0.09 mV
+* at most, but the deck stopped twice at ff with "timestep too small" at a node
+* inside the AND cell.
 vclk clk_src 0 pulse(0 {vdd} 312.5n 200p 200p 312.3n 625n)
 rclk clk_src clk 1k
 cwclk clk 0 8f
