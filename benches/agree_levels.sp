@@ -3,14 +3,13 @@ comparator trim levels at the final-bit common mode
 * supplies
 vdd vdd 0 {vdd}
 
-* Clock the comparator at the converter's 1.6 MHz, through 1 kOhm as in the
-* trim deck. At the trim deck's 100 ns period the trip points at tt came out up
-* to 0.74 mV apart from these (coarse -5), and 0.09 mV at code zero. With the
-* clock gate's AND cell and the converter's trim buffers they moved by 0.09 mV
-* at most, but the deck stopped twice at ff with "timestep too small" at a node
-* inside the AND cell.
-vclk clk_src 0 pulse(0 {vdd} 312.5n 200p 200p 312.3n 625n)
-rclk clk_src clk 1k
+* Clock the comparator as the converter does, through the clock gate's AND
+* cell at 1.6 MHz. At the trim deck's 100 ns period the trip points at tt came
+* out up to 0.74 mV apart from these (coarse -5), and 0.09 mV at code zero.
+vclk clk_conv_src 0 pulse(0 {vdd} 312.5n 200p 200p 312.3n 625n)
+rclk clk_conv_src clk_conv 50
+ven comp_en 0 {vdd}
+xcompare clk clk_conv comp_en vdd 0 sg13g2_and2_2
 cwclk clk 0 8f
 
 * level loop, sees the clock and outp, drives the trim pins and the bench DAC
@@ -52,11 +51,11 @@ xdut inp inn clk outp outn pin_cp0 pin_cp1 pin_cp2 pin_cp3 pin_cp4 pin_cp5 pin_c
 xloadp bufp outp vdd 0 sg13g2_buf_1
 xloadn bufn outn vdd 0 sg13g2_buf_1
 
-* Solver settings of the converter benches (benches/katsar_tb.inc). With the
-* AND cell this deck stopped 8 to 25 ns into a decision at trtol=0.2, at ff
-* (7.82 us) with cshunt=1e-17 and at ss (59.7 us) with 1e-16, at trtol=0.3 at
-* tt (73.45 us), and at trtol=0.1 at ff (74.07 us). Between trtol=0.3 and 0.2
-* the coarse trip points moved by up to 0.16 mV.
+* Solver settings of the converter benches (benches/katsar_tb.inc). At trtol=0.2
+* this deck stopped with "timestep too small" 8 to 25 ns into a decision, at ff
+* (7.82 us, in the AND cell) with cshunt=1e-17 and at ss (59.7 us) with 1e-16,
+* and at trtol=0.3 at tt (73.45 us). Between trtol=0.3 and 0.2 the coarse trip
+* points moved by up to 0.16 mV.
 .option method=gear reltol=1e-3 trtol=0.1 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 50n 400u
 
