@@ -51,11 +51,12 @@ xdut inp inn clk outp outn pin_cp0 pin_cp1 pin_cp2 pin_cp3 pin_cp4 pin_cp5 pin_c
 xloadp bufp outp vdd 0 sg13g2_buf_1
 xloadn bufn outn vdd 0 sg13g2_buf_1
 
-* Solver settings of the converter benches (benches/katsar_tb.inc). At trtol=0.2
-* this deck stopped with "timestep too small" 8 to 25 ns into a decision, at ff
-* (7.82 us, in the AND cell) with cshunt=1e-17 and at ss (59.7 us) with 1e-16,
-* and at trtol=0.3 at tt (73.45 us). Between trtol=0.3 and 0.2 the coarse trip
-* points moved by up to 0.16 mV.
+* Solver settings of the converter benches (benches/katsar_tb.inc). This deck
+* stops now and then with "timestep too small" 8 to 25 ns into a decision: at
+* trtol=0.2 at ff (7.82 us, in the AND cell) and at ss (59.7 us, cshunt=1e-16),
+* at trtol=0.3 at tt (73.45 us), and at these settings at ff (74.07 us, in the
+* AND cell; clocked through 1 kOhm instead, at 19.70 us at the clock node).
+* Between trtol=0.3 and 0.2 the coarse trip points moved by up to 0.16 mV.
 .option method=gear reltol=1e-3 trtol=0.1 rshunt=1e12 cshunt=1e-17 convstep=100 convabsstep=100
 .tran 50n 400u
 
