@@ -40,7 +40,7 @@ Simulation time of the whole converter
    The first dc run took 4.8 CPU minutes for 30 µs, 12 ms a time point. Three causes were found
    with ngspice's rusage: the 2 ns print step capped every time step at 2 ns; XSPICE devices cut
    trtol to 1 unless xtrtol is set; and the floating top plates sent the operating point through
-   failed gmin and source stepping. The decks now use a 50 ns print step, xtrtol=7 and an .ic on
+   failed gmin and source stepping. The decks then used a 50 ns print step, xtrtol=7 and an .ic on
    both top plates, which brought a 4 µs stretch from 38 s to 11 s with reltol kept at 1e-4. Matrix
    load (device evaluation) is the rest, about 2 ms an iteration for some 350 transistors.
 
@@ -472,3 +472,63 @@ Rows missed with the drawn core, attempts so far
    mV), but the extraction gave 1.075, 0.93 and 1.16 mV with an overlap of 0.83 at ff, so the length
    stays at 1.85 µm. These follow the three attempts at tt above (Fine step at tt, three attempts);
    the fine step must be made of current alone before it can track the coarse step.
+
+Model and agreement
+-------------------
+
+Trim codes missing under noise
+   The first model bench measured only the trim codes of the noiseless search. At the locked
+   corners the comparator's own offset (−0.175 mV at tt) lies within one noise sigma of zero, so a
+   noisy first vote sometimes went the other way, reached fine code +7 and stopped on a missing
+   line of the parameter file. The bench now measures the whole fine table at coarse zero and one
+   coarse code past the noiseless reversal.
+
+Comparator noise needs a stand-in bias
+   With the clock held high the comparator's DC solution is latched and carries no pair current,
+   so .noise on the whole comparator gives nothing useful. The noise deck copies the input pair and
+   the tail device out of the run's comparator netlist and biases them as in integration. Their
+   input-referred noise is integrated up to 1/(2 T), where T is the integration time measured in
+   the same run, and the latch and the reset noise of the integration nodes are left out, so the
+   figure (0.174 mV at tt, model bench) is a lower estimate.
+
+Residual spread at a fixed offset
+   The first spread of the calibrated residual was taken over seeds at the comparator's own
+   offset. At ss that offset sat within a noise sigma of a trim threshold, where a majority of five
+   is as much a coin toss as one decision, and the spread read 0.35 mV for one decision a vote and
+   0.46 mV for five. Each seed now plants an offset uniform over ±2 mV and is compared with the
+   noise-off search of the same plant (0.432 and 0.262 mV at tt, model bench).
+
+Stops in the model's trip deck
+   The trip deck stops now and then with "timestep too small", each time at the same instant
+   whatever the Newton iteration limit (itl4=40 was tried). With trtol alone changed on the same
+   draws, 0.2 stopped mismatch samples 5 and 7 at tt, 0.3 the ss corner and 0.1 sample 1. Reading
+   the clock source and the buffered decision, instead of the comparator's own clock and output
+   pins, let samples 5 and 7 through at 0.2, but sample 8 then stopped at 4.35 µs on the clock
+   node. A second attempt of a stopped deck at another tolerance gave values in every sample, but
+   it was removed, because it hides a stop instead of curing it. sndr_mismatch stays open.
+
+Trim levels at the converter's clock
+   The agree bench first took its trim levels from a deck clocked like the trim deck, a 100 ns
+   period with 40 ns of evaluation. Clocked at 1.6 MHz, the same comparator at tt gave trip points
+   0.09 mV higher at code zero, 0.21 mV lower at coarse +2 and 0.74 mV lower in magnitude at coarse
+   −5. The AND cell, the trim buffers and a 1 kΩ source moved them by 0.09 mV at most, so it is the
+   clock, most likely the charge left on the nodes behind open trim switches. The level deck now
+   clocks the comparator at 1.6 MHz through the AND cell, and its own offset agrees with the search
+   deck's within 0.02 mV at tt. The trim bench and the model's trip deck still use their shorter
+   periods, and what that moves in their figures has not been measured.
+
+Stops in the agree decks
+   Both agree decks stop now and then with "timestep too small", 8 to 25 ns after a rising clock
+   edge, while the latch regenerates, sometimes naming the AND cell's inner node, the comparator
+   clock or vinp. Each stop repeats on an identical deck and moves or disappears with any change of
+   tolerance, shunt capacitance or input sequence, and no setting was found that removes them at
+   every corner. The decks use the converter benches' settings (reltol 1e-3, trtol 0.1, cshunt
+   1e-17), which run through at tt and ss; the level deck stops at 74.07 µs at ff_1v32_70c.
+
+Fine levels beside an active coarse code
+   The model adds the fine levels measured at coarse zero to each coarse level. On transistors the
+   fine step changes beside an active coarse code, so at tt the −40 mV plant ends at coarse −6 fine
+   +1 in both, with residuals of −0.075 mV on transistors and −0.530 mV in the model, which takes
+   0.455 of the 0.6 mV of model_agreement. The margin comes from planting midway between levels,
+   not from the model. Fine levels measured at the end coarse codes would let the model follow the
+   shrinking fine step.

@@ -27,8 +27,8 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        of 7 devices per side, sized for equal steps.
      - Logic bench: +0.1 mV, each coarse boundary ±0.1 mV, ±40 mV and the mid-point of every pair
        of adjacent levels, on a nominal and a compressive trim table. Trim bench: the coarse step
-       against the 14-step fine span, and the overlap row of S1, at every corner. Open: the agree
-       bench (plants at 2c + f/2 and 3.5c) is not built yet.
+       against the 14-step fine span, and the overlap row of S1, at every corner. Agree bench plants
+       at 2c + f/2 and 3.5c (tt and ss_1v08_0c; open at ff_1v32_70c, where the bench stops).
    * - R2
      - serious
      - A unit of about 8 fF meets a top-plate parasitic of 1.5 to 3 units, which shrinks full scale
@@ -43,7 +43,10 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        against the 0.6 mV limit; mismatch draws differ between decks.
      - The agree bench plants each offset midway between two fine levels of that corner's trim
        table; f ≤ 0.8 mV; agreement is held at the corners without mismatch.
-     - Open: the agree bench and the model are not built yet.
+     - Agree bench at every corner, with its plants midway between two fine levels of the
+       corner's own table, measured in the bench at the converter's clock. residual_difference_mv
+       is 0.455 mV at tt and 0.397 mV at ss_1v08_0c against 0.6 (extracted core). Open: at
+       ff_1v32_70c the level deck stops with "timestep too small".
    * - R4
      - serious
      - A width trim scales with Id/gm, and a switch in the tail degenerates it differently at each
@@ -74,16 +77,18 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
      - At the plan's budgets a whole run took 265 CPU minutes, over the CI limit on 2 cores.
      - One transient for each bench's cases, and per-bench budgets: comp 1, trim 3, agree 2,
        model 2, cal 6, power 8, dc 10 minutes.
-     - Timed runs of each bench at tt, kept in the datasheet. Open: trim, cal, dc and power run over
-       their budgets.
+     - Timed runs of each bench at tt, kept in the datasheet. Open: trim, offset and agree run over
+       their budgets (signoff/pending, bench-budgets).
    * - R8
      - moderate
      - Eight mismatch draws at σ 8 mV rarely pass 21 mV, so the higher coarse codes never run on
        transistors.
      - The agree bench plants offsets at the worst points of each corner's trim table and beyond
        the range.
-     - Open: the agree bench is not built yet. The trim bench measures every coarse code at
-       every corner.
+     - Agree bench rows agree_worst_residual (0.575 mV at tt, 0.475 mV at ss_1v08_0c, at most
+       1.5) and agree_saturation (0 plants), with plants near 0, at 2c + f/2, at 3.5c, near ±40 mV
+       and at 1.2 times each measured range, so coarse ±7 runs on transistors. Open at
+       ff_1v32_70c, as for R3. The trim bench measures every coarse code at every corner.
    * - S1
      - serious
      - Fine devices beside coarse devices that are already on add width to a wider side, so their

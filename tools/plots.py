@@ -2,10 +2,10 @@
 
 Reads the figures (spec/values.csv) and bench logs that `signoff run` leaves in its folder and
 writes the datasheet's PNG plots into doc/.
-Usage: python3 tools/plots.py SIGNOFF_FOLDER LABEL
+Usage: python3 tools/plots.py SIGNOFF_FOLDER LABEL [LINEARITY_FILE]
+The linearity file is the one that `make linearity` writes (build/linearity/tt/linearity.txt).
 """
 import csv
-import math
 import re
 import sys
 from pathlib import Path
@@ -13,6 +13,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy
 
 CORNERS = ("tt", "ss_1v08_0c", "ff_1v32_70c")
 COLOURS = ("tab:blue", "tab:orange", "tab:green")
@@ -124,8 +125,53 @@ def power(folder, label):
     figure.savefig("doc/power.png")
 
 
+def spectrum(folder, values, label):
+    run = folder / "spec" / "model" / "tt"
+    match = re.search(r"^converting a tone of (\d+) cycles in (\d+) samples", read_log(run / "command.log"), re.M)
+    if not match:
+        raise SystemExit(f"{run / 'command.log'}: no tone line")
+    bin_, count = int(match[1]), int(match[2])
+    codes = numpy.loadtxt(run / "tone_codes.txt")
+    if len(codes) != count:
+        raise SystemExit(f"{run / 'tone_codes.txt'}: {len(codes)} codes, expected {count}")
+    power_db = 20 * numpy.log10(numpy.abs(numpy.fft.rfft(codes - codes.mean())) + 1e-12)
+    power_db -= power_db[bin_]
+    frequency_khz = numpy.arange(len(power_db)) * 100.0 / count
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot(frequency_khz[1:], power_db[1:], linewidth=0.6)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_ylim(-140, 5)
+    if ("sndr", "tt") not in values:
+        raise SystemExit("values.csv: no sndr at tt")
+    sndr = values[("sndr", "tt")]
+    axes.set_title(f"Model spectrum at tt, {count} samples, SNDR {sndr:.2f} dB, {label}", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig("doc/model_spectrum.png")
+
+
+def linearity(path):
+    rows = [line.split() for line in read_log(Path(path)).splitlines()
+            if line and line[0].isdigit()]
+    if len(rows) < 1000:
+        raise SystemExit(f"{path}: {len(rows)} codes")
+    codes = [int(row[0]) for row in rows]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    upper.plot(codes, [float(row[1]) for row in rows], linewidth=0.5)
+    upper.set_ylabel("DNL (LSB)")
+    lower.plot(codes, [float(row[2]) for row in rows], linewidth=0.5)
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    upper.set_title("Model DNL and INL at tt, sine histogram (make linearity)", fontsize=9)
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig("doc/model_linearity.png")
+
+
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
     folder, label = Path(sys.argv[1]), sys.argv[2]
     values = figures(folder)
@@ -133,6 +179,9 @@ def main():
     residual(values, label)
     dc_codes(folder, label)
     power(folder, label)
+    spectrum(folder, values, label)
+    if len(sys.argv) == 4:
+        linearity(sys.argv[3])
 
 
 if __name__ == "__main__":
