@@ -16,10 +16,11 @@ actl [d_dec d_check d_rst_n d_clk_sample d_clk_conv]
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/cal_cosim.vvp"] delay=100p
 abfin [b_finished] [finished] unit_bit
 
-* A truncation error three times looser than benches/katsar_tb.inc holds the CPU
-* budget. The residual came out as with trtol=0.1 at tt, and as with the earlier
-* reltol=1e-4 at ss_1v08_0c and ff_1v32_70c.
-.options trtol=0.3
+* A looser truncation error than benches/katsar_tb.inc holds the CPU budget. At
+* 0.3 the run at ss_1v08_0c stopped with "timestep too small" on vref at 30.3 us
+* once reset was released through the controller's synchroniser; 0.25 runs through
+* there, with the same figures as 0.4.
+.options trtol=0.25
 .tran 50n 330u
 .save v(finished)
 

@@ -63,17 +63,16 @@ def trim_table(folder, label):
     figure.savefig("doc/trim_table.png")
 
 
-def residual(values, label):
-    cases = [(corner, corner, "offset_before_trim", "residual_offset") for corner in CORNERS]
-    cases += [(f"sample {n}", f"tt sample {n}", "offset_before_trim_mismatch",
-               "residual_offset_mismatch") for n in range(1, 9)]
+def residual(folder, label):
+    cases = [(corner, corner) for corner in CORNERS]
+    cases += [(f"sample {n}", f"tt_sample_{n}") for n in range(1, 9)]
     names, raw, trimmed = [], [], []
-    for name, where, raw_row, residual_row in cases:
-        if (raw_row, where) not in values or (residual_row, where) not in values:
-            raise SystemExit(f"values.csv: no {raw_row} or {residual_row} at {where}")
+    for name, run in cases:
+        path = folder / "spec" / "cal" / run / "run.log"
+        text = read_log(path)
         names.append(name)
-        raw.append(values[(raw_row, where)])
-        trimmed.append(values[(residual_row, where)])
+        raw.append(printed(text, "raw_offset_mv", path))
+        trimmed.append(printed(text, "residual_offset_mv", path))
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     axes.plot(names, raw, "o", color="tab:grey", label="before trim")
     axes.plot(names, trimmed, "s", color="tab:blue", label="after calibration")
@@ -176,7 +175,7 @@ def main():
     folder, label = Path(sys.argv[1]), sys.argv[2]
     values = figures(folder)
     trim_table(folder, label)
-    residual(values, label)
+    residual(folder, label)
     dc_codes(folder, label)
     power(folder, label)
     spectrum(folder, values, label)
