@@ -473,6 +473,15 @@ Rows missed with the drawn core, attempts so far
    stays at 1.85 µm. These follow the three attempts at tt above (Fine step at tt, three attempts);
    the fine step must be made of current alone before it can track the coarse step.
 
+Cal stop after the reset synchroniser
+   With reset released through the controller's two-stage synchroniser, every event of the cal
+   bench moved two clk_conv periods later, and the run at ss_1v08_0c stopped with "timestep too
+   small" on vref at 30.3 µs (CI run on commit 18b219c), where the same deck had run through before.
+   Three truncation errors were tried on the same netlist at ss_1v08_0c: 0.25 and 0.4 ran through
+   with the same figures (residual −0.625 mV, 73 clocks), and 0.2 was stopped unfinished for time.
+   The deck now uses 0.25. It is the same fragility as the other simulator stops, moved by a change
+   of timing, not cured.
+
 Model and agreement
 -------------------
 
@@ -528,7 +537,7 @@ Stops in the agree decks
 Fine levels beside an active coarse code
    The model adds the fine levels measured at coarse zero to each coarse level. On transistors the
    fine step changes beside an active coarse code, so at tt the −40 mV plant ends at coarse −6 fine
-   +1 in both, with residuals of −0.075 mV on transistors and −0.530 mV in the model, which takes
-   0.455 of the 0.6 mV of model_agreement. The margin comes from planting midway between levels,
+   +1 in both, with residuals of −0.075 mV on transistors and −0.517 mV in the model, which takes
+   0.442 of the 0.6 mV of model_agreement (agree bench, tt, CI run). The margin comes from planting midway between levels,
    not from the model. Fine levels measured at the end coarse codes would let the model follow the
    shrinking fine step.

@@ -45,7 +45,7 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        table; f ≤ 0.8 mV; agreement is held at the corners without mismatch.
      - Agree bench at every corner, with its plants midway between two fine levels of the
        corner's own table, measured in the bench at the converter's clock. residual_difference_mv
-       is 0.455 mV at tt and 0.397 mV at ss_1v08_0c against 0.6 (extracted core). Open: at
+       is 0.442 mV at tt and 0.361 mV at ss_1v08_0c against 0.6 (extracted core, CI run). Open: at
        ff_1v32_70c the level deck stops with "timestep too small".
    * - R4
      - serious
@@ -86,7 +86,7 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
      - The agree bench plants offsets at the worst points of each corner's trim table and beyond
        the range.
      - Agree bench rows agree_worst_residual (0.575 mV at tt, 0.475 mV at ss_1v08_0c, at most
-       1.5) and agree_saturation (0 plants), with plants near 0, at 2c + f/2, at 3.5c, near ±40 mV
+       1.5, CI run) and agree_saturation (0 plants), with plants near 0, at 2c + f/2, at 3.5c, near ±40 mV
        and at 1.2 times each measured range, so coarse ±7 runs on transistors. Open at
        ff_1v32_70c, as for R3. The trim bench measures every coarse code at every corner.
    * - S1

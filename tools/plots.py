@@ -110,7 +110,7 @@ def power(folder, label):
     text = read_log(path)
     parts = {"vdd (comparator, switches, drivers, clock cells)": printed(text, "vdd_uw", path),
              "vref (DAC reference charge)": printed(text, "vref_uw", path)}
-    figure, axes = plt.subplots(figsize=(6, 2.5), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
     left = 0.0
     for (name, value), colour in zip(parts.items(), COLOURS):
         axes.barh([0], [value], left=left, color=colour, label=f"{name}: {value:.2f} µW")
@@ -119,7 +119,7 @@ def power(folder, label):
     axes.set_yticks([])
     axes.set_xlabel("analog power at 100 kS/s (µW)")
     axes.set_title(f"Analog power, tt, {label}", fontsize=9)
-    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0, -0.45))
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0, -0.6))
     figure.tight_layout()
     figure.savefig("doc/power.png")
 

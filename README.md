@@ -29,15 +29,15 @@ at ss_1v08_0c. The converter figures come from ngspice through `signoff sim sign
 schematics, and the controller in d_cosim where the bench holds it. The SNDR comes from the
 real-number model, fed by block simulations of the same corner. The corners are tt, ss_1v08_0c (ss) and
 ff_1v32_70c (ff); mismatch runs have 8 fixed-seed samples at tt. The figures below are from the CI run
-on commit CIREF.
+on commit 93d6eae.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | DC error, 8 inputs after calibration, typical | ±1 LSB | 1 LSB | dc, tt, extracted |
 | DC error, 8 inputs after calibration, every corner | ±2 LSB | 1 LSB at each corner | dc, extracted |
-| Residual offset after calibration | ±1.5 mV | CAL_RESIDUAL | cal, extracted |
+| Residual offset after calibration | ±1.5 mV | −0.93 (tt), −0.63 (ss), −0.33 mV (ff) | cal, extracted |
 | Residual offset, mismatch | ±1.5 mV | −0.93 to +0.68 mV | cal, samples, extracted |
-| Calibration time from reset | 256 clocks | CAL_CLOCKS | cal, extracted |
+| Calibration time from reset | 256 clocks | 73 (tt), 73 (ss), 66 (ff); 45 to 66 with mismatch | cal, extracted |
 | Offset before trim | printed | −0.25 mV at the corners, −2.75 to +0.75 mV with mismatch | cal, extracted |
 | Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 10.53 (tt), 13.87 (ss), 8.38 ns (ff) | comp, extracted |
 | Analog power at 100 kS/s, typical | ≤ 2 µW | 1.95 µW (vdd 0.60, vref 1.35) | power, tt, extracted |
