@@ -29,18 +29,7 @@ compile agree_cosim agree_cosim.vvp [concat [list [file join $root benches agree
                                                   [file join $root benches agree_loop.sv]] $rtl]
 compile katsar_model katsar_model.vvp [concat [list [file join $root model katsar_model.sv]] $rtl]
 
-# Put the corner header and the cells under a deck's title line
-proc write_deck {deck name} {
-    set in [open [file join $::root benches $deck]]
-    set lines [split [read $in] "\n"]
-    close $in
-    set out [open [file join $::dir $name] w]
-    puts $out [lindex $lines 0]
-    puts $out ".include $::env(SIGNOFF_HEADER)"
-    puts $out ".include $::env(SIGNOFF_NETLIST)"
-    puts $out [join [lrange $lines 1 end] "\n"]
-    close $out
-}
+source [file join $root benches deck.tcl]
 
 # Run a deck, echo the lines that match, and return the whole log. The
 # deck's own stop at the finished flag is reported as an interrupted run,
@@ -76,7 +65,7 @@ cd $dir
 
 # Trim levels of this corner at the final-bit common mode
 puts "measuring the trim levels at corner $corner"
-write_deck agree_levels.sp agree_levels_run.sp
+deck::write [file join $root benches agree_levels.sp] [file join $dir agree_levels_run.sp]
 set text [simulate agree_levels_run.sp {^(level |error)} {^level search used}]
 if {![regexp {level search used \d+ decisions, 0 codes failed, 0 decisions unresolved} $text]} {
     fail "the level search failed, see agree_levels_run.log"
@@ -102,7 +91,7 @@ close $out
 
 # Transistors: each plant from reset, search, then the residual with check high
 puts "running the search on transistors"
-write_deck agree.sp agree_run.sp
+deck::write [file join $root benches agree.sp] [file join $dir agree_run.sp]
 set text [simulate agree_run.sp {^(plant |error|agree loop)} {^agree loop used}]
 if {[regexp -line {^error: .*$} $text message]} { fail "the agree loop reported $message" }
 if {[catch {agree::parse_transistor $text [llength $plants]} transistor]} { fail $transistor }

@@ -14,15 +14,8 @@ set root [pwd]
 source [file join $root model sndr.tcl]
 
 # put the corner header and the cells under the deck's title line
-set in [open [file join $root benches sampling.sp]]
-set lines [split [read $in] "\n"]
-close $in
-set out [open [file join $dir sampling_run.sp] w]
-puts $out [lindex $lines 0]
-puts $out ".include $::env(SIGNOFF_HEADER)"
-puts $out ".include $::env(SIGNOFF_NETLIST)"
-puts $out [join [lrange $lines 1 end] "\n"]
-close $out
+source [file join $root benches deck.tcl]
+deck::write [file join $root benches sampling.sp] [file join $dir sampling_run.sp]
 
 # run the deck, keeping the held samples
 cd $dir

@@ -21,15 +21,8 @@ if {[catch {exec iverilog -g2012 -o [file join $dir trim_search.vvp] \
 }
 
 # put the corner header and the cells under the deck's title line
-set in [open [file join $root benches trim.sp]]
-set lines [split [read $in] "\n"]
-close $in
-set out [open [file join $dir trim_run.sp] w]
-puts $out [lindex $lines 0]
-puts $out ".include $::env(SIGNOFF_HEADER)"
-puts $out ".include $::env(SIGNOFF_NETLIST)"
-puts $out [join [lrange $lines 1 end] "\n"]
-close $out
+source [file join $root benches deck.tcl]
+deck::write [file join $root benches trim.sp] [file join $dir trim_run.sp]
 
 # run the search, keeping its whole output in the log
 cd $dir

@@ -15,21 +15,13 @@ set corner $::env(SIGNOFF_CORNER)
 set temperature $::env(SIGNOFF_TEMP)
 if {![string is double -strict $temperature]} { fail "SIGNOFF_TEMP is $temperature" }
 source [file join $root model sndr.tcl]
+source [file join $root benches deck.tcl]
 
 # Put the corner header and the cells under a deck's title line, and run it
 proc run_deck {name {parameters {}}} {
     global root dir
-    set in [open [file join $root model $name.sp]]
-    set lines [split [read $in] "\n"]
-    close $in
     set deck [file join $dir ${name}_run.sp]
-    set out [open $deck w]
-    puts $out [lindex $lines 0]
-    puts $out ".include $::env(SIGNOFF_HEADER)"
-    puts $out ".include $::env(SIGNOFF_NETLIST)"
-    foreach line $parameters { puts $out $line }
-    puts $out [join [lrange $lines 1 end] "\n"]
-    close $out
+    deck::write [file join $root model $name.sp] $deck $parameters
 
     puts "running $name at corner $::corner"
     flush stdout
