@@ -6,8 +6,9 @@ SG13G2 sg13_lv devices. It runs from 1.08 to 1.32 V over 0 to 70 °C with a 1.0 
 input common mode, a 100 kHz sample clock and a 1.6 MHz conversion clock. Full scale is ±1.0 V
 differential and one LSB is 1.95 mV. It samples the input onto a binary cap_cmim DAC through two
 bootstrapped switches, converts with monotonic switching and a PMOS-input StrongARM comparator, and
-cancels the comparator's offset at wake-up with a 4-bit coarse and a 4-bit fine trim array. The
-analog part draws under 2 µW at 100 kS/s.
+cancels the comparator's offset at wake-up with a 4-bit coarse and a 4-bit fine trim array. At tt
+the analog part draws 1.95 µW at 100 kS/s, averaged over four conversions of DC inputs at codes 254,
+257, 510 and 513 (power bench, extracted core).
 
 Every figure below names the run that made it and whether it comes from the real-number model, the
 schematic or the extracted layout. In the transistor runs the comparator is its drawn core, extracted
@@ -81,9 +82,8 @@ Power-up and calibration
    converts on every falling edge of clk_sample after that. valid is high for one clk_conv period with
    each new code.
 
-The calibration time to plan for is the worst over the corners and the mismatch run, 73 (46 µs at 1.6 MHz)
-clk_conv periods from the release of rst_n (cal bench, extracted core, CI run), against the 164
-that the longest search can take.
+Plan for the 164 clk_conv periods of the longest search. The cal bench took at most 73 at the corners
+and over its mismatch run (extracted core, CI run).
 
 Offset checks
 ~~~~~~~~~~~~~
@@ -214,7 +214,7 @@ schematics).
      - 523 fJ
      - 370 fJ
      - 776 fJ
-   * - Analog power at 100 kS/s (power)
+   * - Analog power at 100 kS/s, DC inputs at codes 254, 257, 510 and 513 (power)
      - ≤ 2 µW
      - 1.95 µW (vdd 0.60, vref 1.35)
      - −
@@ -249,6 +249,9 @@ schematics).
      - 0
      - 0
      - 0
+
+The reference charge of a conversion is largest near mid-scale, so a steady input near zero draws more
+than the power row's average, slightly over 2 µW at tt.
 
 Three groups of rows are missed, and ``signoff/pending`` gives their reasons. The top-plate parasitic
 is about 1.5 units: the comparator's inputs carry 33 to 37 fF of wiring besides the pair and trim

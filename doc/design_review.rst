@@ -216,3 +216,9 @@ not built or not met yet; every such item also stands in ``signoff/pending``.
        whether the held value is read 60 ns or 6.5 µs after the edge, so it is made while sampling,
        not by leakage. It lies 14 dB below the quantisation noise of an ideal 10-bit converter, so
        the model leaves the sampling distortion out.
+   * - E6
+     - moderate
+     - The datasheet planned calibration for 73 periods, not 164, and named no input for analog
+       power.
+     - Plan for 164 periods. The power row names its codes, and mid-scale inputs draw more.
+     - Datasheet and README, for these parts only.

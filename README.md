@@ -40,7 +40,7 @@ on commit 93d6eae.
 | Calibration time from reset | 256 clocks | 73 (tt), 73 (ss), 66 (ff); 45 to 66 with mismatch | cal, extracted |
 | Offset before trim | printed | −0.25 mV at the corners, −2.75 to +0.75 mV with mismatch | cal, extracted |
 | Decision time, 1 mV at the final-bit common mode | ≤ 20 ns | 10.53 (tt), 13.87 (ss), 8.38 ns (ff) | comp, extracted |
-| Analog power at 100 kS/s, typical | ≤ 2 µW | 1.95 µW (vdd 0.60, vref 1.35) | power, tt, extracted |
+| Analog power at 100 kS/s, typical, DC inputs at codes 254, 257, 510 and 513 | ≤ 2 µW | 1.95 µW (vdd 0.60, vref 1.35) | power, tt, extracted |
 | SNDR near Nyquist | ≥ 55 dB (stretch 58) | 61.04 (tt), 61.13 (ss), 60.88 dB (ff) | model |
 | SNDR near Nyquist, mismatch | ≥ 55 dB | **60.75 to 61.19 dB in 7 samples; sample 8 stops in the simulator** | model, samples |
 | Model against transistors, residual offset | ≤ 0.6 mV | **0.44 (tt), 0.36 mV (ss); ff stops in the simulator** | agree, extracted and model |
