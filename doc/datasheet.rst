@@ -251,7 +251,8 @@ schematics).
      - 0
 
 The reference charge of a conversion is largest near mid-scale, so a steady input near zero draws more
-than the power row's average, slightly over 2 µW at tt.
+than the power row's average, slightly over 2 µW at tt (one whole-converter transient of 16 DC inputs,
+extracted core, made once outside the benches).
 
 Three groups of rows are missed, and ``signoff/pending`` gives their reasons. The top-plate parasitic
 is about 1.5 units: the comparator's inputs carry 33 to 37 fF of wiring besides the pair and trim
